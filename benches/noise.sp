@@ -34,8 +34,8 @@ Hsense SENSE 0 Vsmu 1
 noise v(SENSE) Vsmu lin 1 100k 100k 1
 setplot noise1
 let noise_pa = onoise_spectrum * 1e12
-let up_line_pa = onoise_n.xdut.xcore.xrp.nr1 * 1e12
-let dn_line_pa = onoise_n.xdut.xcore.xrn.nr1 * 1e12
+let up_line_pa = onoise_n.xdut.xfilt.xrp.nr1 * 1e12
+let dn_line_pa = onoise_n.xdut.xfilt.xrn.nr1 * 1e12
 echo "current_pa = $&noise_pa"
 echo "up_gate_resistor_pa = $&up_line_pa"
 echo "dn_gate_resistor_pa = $&dn_line_pa"

@@ -8,7 +8,7 @@ import numpy as np
 from pump import bench, deck, ngspice
 
 RECORDS = deck.PROJECT / "doc" / "records"
-BLOCKS = ["cp_pfd", "cp_bias", "cp_core", "cp_ota", "cp_lf"]
+BLOCKS = ["cp_pfd", "cp_bias", "cp_core", "cp_gatefilter", "cp_ota", "cp_lf"]
 
 # process, resistor and capacitor corner, temperature, VDD, VDDL, as signoff/cplf.limits.toml states them
 CORNERS = {

@@ -1,15 +1,10 @@
 * cp_core
 .subckt cp_core OUT VX UP UPB DN DNB UPOFF UPOFFB DNOFF DNOFFB TRMB3 TRMB2 TRMB1 TRMB0
-+ IMP IMN VBPC VBNC VDD VSS
++ IMP IMN GPO GNO VBPC VBNC VDD VSS
 
 * up master
 Xpm PMC IMP VDD VDD sg13_hv_pmos w=8u l=2u m=8 $ 8 units, 50 uA at code 4, same unit as the source
 Xpmc IMP VBPC PMC VDD sg13_hv_pmos w=8u l=0.5u m=8 $ wide-swing diode, vds equal to the source's
-
-* up gate filter
-Xrp IMP GPO VDD rppd w=0.5u l=144u $ 75 kohm, tau 12 us with the line capacitance
-Xcpm VDD GPO VDD VDD sg13_hv_pmos w=10u l=10u m=300 $ 129 pF mos capacitance, inverted, in 10 um squares that the model covers
-Xcpc GPO VDD cap_cmim w=100u l=100u m=2 $ 30 pF mim over the mos capacitor
 
 * up source, 56 fixed units and trim legs of 1, 2, 4 and 8 units
 Xpf PS GPO VDD VDD sg13_hv_pmos w=8u l=2u m=56 $ 56/64 of nominal
@@ -35,11 +30,6 @@ Xsux VX UP SU VDD sg13_hv_pmos w=10u l=0.4u
 Xnm NMC IMN VSS VSS sg13_hv_nmos w=4u l=2u m=8 $ 8 units, 50 uA at code 4
 Xnmc IMN VBNC NMC VSS sg13_hv_nmos w=4u l=0.5u m=8
 
-* dn gate filter
-Xrn IMN GNO VSS rppd w=0.5u l=144u
-Xcnm VSS GNO VSS VSS sg13_hv_nmos w=10u l=10u m=300 $ 119 pF mos capacitance, 10 um squares
-Xcnc GNO VSS cap_cmim w=100u l=100u m=2
-
 * dn sink
 Xns NS GNO VSS VSS sg13_hv_nmos w=4u l=2u m=64 $ 8 times the master
 
@@ -52,14 +42,4 @@ Xncd CGN DNOFF VSS VSS sg13_hv_nmos w=1u l=0.5u $ up-only mode turns the sink of
 Xsdo OUT DN SD VSS sg13_hv_nmos w=5u l=0.45u
 Xsdx VX DNB SD VSS sg13_hv_nmos w=5u l=0.45u
 
-* dump node decoupling
-Xcvx VX VSS cap_cmim w=84u l=84u $ 10.6 pF, over 30 times a steering node
-
-* wire estimates
-Xwsu SU VSS cparasitic c=20f
-Xwsd SD VSS cparasitic c=20f
-Xwps PS VSS cparasitic c=30f
-Xwns NS VSS cparasitic c=30f
-Xwgp GPO VSS cparasitic c=50f
-Xwgn GNO VSS cparasitic c=50f
 .ends cp_core

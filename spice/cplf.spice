@@ -5,7 +5,8 @@ Xpfd REF FB TM_UP TM_DN RANGE2 RANGE1 RANGE0 TRIM3 TRIM2 TRIM1 TRIM0
 + VDD VDDL VSS cp_pfd
 Xbias IREF IMP IMN VBPC VBNC VBO EN ENB RNG2 RNG1 RNG0 VDD VSS cp_bias
 Xcore VCTRL VX UP UPB DN DNB UPOFF UPOFFB DNOFF DNOFFB TRMB3 TRMB2 TRMB1 TRMB0
-+ IMP IMN VBPC VBNC VDD VSS cp_core
++ IMP IMN GPO GNO VBPC VBNC VDD VSS cp_core
+Xfilt IMP GPO IMN GNO VX VDD VSS cp_gatefilter
 Xota VCTRL VX VX VBO VDD VSS cp_ota
 Xlf VCTRL VSS cp_lf
 
@@ -21,4 +22,6 @@ Xwimn IMN VSS cparasitic c=20f
 Xwvbp VBPC VSS cparasitic c=20f
 Xwvbn VBNC VSS cparasitic c=20f
 Xwvbo VBO VSS cparasitic c=20f
+Xwgp GPO VSS cparasitic c=50f
+Xwgn GNO VSS cparasitic c=50f
 .ends cplf
