@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/cplf.toml
 
-.PHONY: all trim lock test check range7 trimcodes clean
+.PHONY: all trim lock test check range7 trimcodes netcharge-samples acquisition clean
 
 all: trim lock
 
@@ -23,6 +23,12 @@ range7:
 
 trimcodes:
 	$(PYTHON) -m pump.records trimcodes
+
+netcharge-samples:
+	$(PYTHON) -m pump.records netcharge
+
+acquisition:
+	$(PYTHON) -m pump.records acquisition
 
 clean:
 	rm -rf build spec

@@ -19,6 +19,9 @@ NOMINAL = 400e-6
 NETCHARGE_SKIP = 20
 NETCHARGE_CYCLES = 200
 LOCK_STOP = 20e-6
+LOCK_START = 1.4
+# the model's inverters delay FB by about 0.9 ns, so this puts the first REF and FB edges within 1 ns
+LOCK_FB_FIRST = 9.2e-9
 LOCK_TOLERANCE = 100e-12
 RAMP = 10e-6
 STARTUP_BAND_CURRENT = 0.02
@@ -145,10 +148,11 @@ def run_netcharge(folder):
     say(f"code = {code}")
 
 
-def run_lock(folder):
+def run_lock(folder, start=LOCK_START, fb_first=LOCK_FB_FIRST, stop=LOCK_STOP):
     code = trim_die(folder).code
     edges = Path(folder, "lock_edges.txt")
-    path = corner_deck(folder, "lock", EDGES=edges, **pin_levels(code, 0, 0))
+    path = corner_deck(folder, "lock", EDGES=edges, VSTART=start, FB_FIRST=f"{fb_first:.6e}", TSTOP=f"{stop:.6e}",
+                       **pin_levels(code, 0, 0))
     run_deck(path, folder)
 
     trace = measure.read_columns(edges, ["v(ref)", "v(fb)", "v(vctrl)"])

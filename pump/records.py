@@ -1,6 +1,9 @@
+import contextlib
+import io
 import os
 import sys
 import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,17 +21,33 @@ CORNERS = {
 }
 
 
-def corner_header(name):
-    process, passive, temp, vdd, vddl = CORNERS[name]
+# crossings of the specification's ranges that no locked corner holds
+CROSSINGS = {
+    "ff_hot_low": ("ff", "bcs", 105, 3.0, 1.08),
+    "ss_hot_high": ("ss", "wcs", 105, 3.6, 1.32),
+    "sf_cold": ("sf", "typ", -40, 3.0, 1.08),
+    "sf_hot": ("sf", "typ", 105, 3.0, 1.08),
+    "fs_cold": ("fs", "typ", -40, 3.0, 1.08),
+    "fs_hot": ("fs", "typ", 105, 3.0, 1.08),
+    "ff_wcs": ("ff", "wcs", 105, 3.6, 1.32),
+    "ss_bcs": ("ss", "bcs", -40, 3.0, 1.08),
+}
+CROSSING_DECKS = ("range", "ota", "noise", "supply")
+CROSSING_COMMANDS = ("trim", "startup")
+
+
+def corner_header(name, seed=None):
+    process, passive, temp, vdd, vddl = {**CORNERS, **CROSSINGS}[name]
     models = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/models")
     if not models.is_dir():
         raise deck.DeckError(f"{models} is missing; set PDK_ROOT")
+    drawn = "_mismatch" if seed else ""
     lines = [
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{passive}",
-        f".lib {models}/cornerCAP.lib cap_{passive}",
-        ".option method=gear reltol=1e-4",
+        f".lib {models}/cornerMOSlv.lib mos_{process}{drawn}",
+        f".lib {models}/cornerMOShv.lib mos_{process}{drawn}",
+        f".lib {models}/cornerRES.lib res_{passive}{drawn}",
+        f".lib {models}/cornerCAP.lib cap_{passive}{drawn}",
+        f".option seed={seed or 1} method=gear reltol=1e-4",
         f".temp {temp}",
         f".param vdd={vdd}",
         f".param vddl={vddl}",
@@ -113,7 +132,124 @@ def range_seven(folder):
     return "\n".join(lines) + "\n"
 
 
-RECORDS_BY_NAME = {"trimcodes": ("trim_codes.txt", trim_codes), "range7": ("range7_slow.txt", range_seven)}
+def command_bench(job):
+    """One run of a command bench of pump.bench in a folder of its own, as signoff would start it."""
+    corner, seed, name, options = job
+    with tempfile.TemporaryDirectory(prefix=f"records-{name}-") as folder:
+        header, vddl = corner_header(corner, seed)
+        Path(folder, "header.spice").write_text(header)
+        os.environ.update(SIGNOFF_HEADER=str(Path(folder, "header.spice")), SIGNOFF_NETLIST=str(blocks_file(folder)),
+                          SIGNOFF_DIR=folder, SIGNOFF_VDDL=str(vddl), SIGNOFF_CORNER=corner)
+        ngspice.write_spiceinit(folder)
+        printed = io.StringIO()
+        try:
+            with contextlib.redirect_stdout(printed):
+                bench.BENCHES_BY_NAME[name](Path(folder), **options)
+        except (bench.trim.TrimError, ngspice.NgspiceError, deck.DeckError, bench.measure.MeasureError) as error:
+            return job, None, f"{type(error).__name__}: {error}"
+        return job, ngspice.parse_figures(printed.getvalue()), ""
+
+
+def run_all(jobs):
+    with ProcessPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(command_bench, jobs))
+
+
+def net_charge_samples(folder):
+    jobs = [(corner, seed, "netcharge", {}) for corner in ("typ", "slow") for seed in range(1, SAMPLES + 1)]
+    lines = [
+        f"Net charge per cycle at zero phase error, {SAMPLES} mismatch samples (seeds 1 to {SAMPLES}) at typ and slow, schematic",
+        "written by python3 -m pump.records netcharge (the netcharge command bench of pump.bench, each sample trimmed first)",
+        "",
+        "corner  seed  code  charge (fC)  VX - VCTRL (mV)  UP - DN (uA)",
+    ]
+    worst = {}
+    for (corner, seed, _, _), figures, failure in run_all(jobs):
+        if figures is None:
+            lines.append(f"{corner:6}  {seed:4d}  failed: {failure}")
+            worst[corner] = float("inf")
+            continue
+        charge = figures["signed_charge_fc"]
+        lines.append(f"{corner:6}  {seed:4d}  {figures['code']:4.0f}  {charge:+11.2f}  {figures['vx_minus_vctrl_mv']:+15.3f}"
+                     f"  {figures['up_minus_dn_ua']:+12.3f}")
+        worst[corner] = max(worst.get(corner, 0.0), abs(charge))
+    lines.append("")
+    lines += [f"worst |charge| at {corner}: {value:.2f} fC (specification limit 30 fC, design aim 15 fC)"
+              for corner, value in worst.items()]
+    return "\n".join(lines) + "\n"
+
+
+def acquisition(folder):
+    late = bench.LOCK_FB_FIRST + 0.75 * bench.PERIOD
+    jobs = [(corner, None, "lock", {"start": start, "fb_first": late, "stop": ACQUISITION_STOP})
+            for corner in ("typ", "slow") for start in (0.6, 2.4)]
+    lines = [
+        "Acquisition from the ends of the VCTRL range, first FB edge 0.75 of a reference period late, schematic",
+        "written by python3 -m pump.records acquisition (the lock command bench of pump.bench, "
+        f"run to {ACQUISITION_STOP * 1e6:.0f} us)",
+        "settle: time after which every REF to FB edge offset stays within 100 ps",
+        "",
+        "corner  start (V)  settle (us)  final VCTRL (V)  final offset (ps)",
+    ]
+    for (corner, _, _, options), figures, failure in run_all(jobs):
+        if figures is None:
+            lines.append(f"{corner:6}  {options['start']:9.2f}  failed: {failure}")
+            continue
+        lines.append(f"{corner:6}  {options['start']:9.2f}  {figures['settle_us']:11.2f}  {figures['final_vctrl_v']:15.4f}"
+                     f"  {figures['final_offset_ps']:17.1f}")
+    return "\n".join(lines) + "\n"
+
+
+def plain_deck(job):
+    """One run of a plain deck of benches/ at a corner of its own, the blocks as schematics."""
+    corner, name = job
+    with tempfile.TemporaryDirectory(prefix=f"records-{name}-") as folder:
+        header, _ = corner_header(corner)
+        title, *rest = (deck.PROJECT / "benches" / f"{name}.sp").read_text().splitlines()
+        body = "\n".join(rest).replace(".include spice/", f".include {deck.PROJECT}/spice/")
+        body = body.replace(".include benches/", f".include {deck.PROJECT}/benches/")
+        path = Path(folder, f"{name}.sp")
+        path.write_text(f"{title} at {corner}\n{header}.include {blocks_file(folder)}\n{body}\n")
+        ngspice.write_spiceinit(folder)
+        try:
+            return job, ngspice.parse_figures(ngspice.run_batch(path, folder, 3600)), ""
+        except ngspice.NgspiceError as error:
+            return job, None, str(error).splitlines()[0]
+
+
+def crossings(folder):
+    decks = [(corner, name) for corner in CROSSINGS for name in CROSSING_DECKS
+             if (deck.PROJECT / "benches" / f"{name}.sp").is_file()]
+    commands = [(corner, None, name, {}) for corner in CROSSINGS for name in CROSSING_COMMANDS]
+    with ProcessPoolExecutor(max_workers=JOBS) as pool:
+        results = [(corner, name, figures, failure) for (corner, name), figures, failure in pool.map(plain_deck, decks)]
+        results += [(corner, name, figures, failure) for (corner, _, name, _), figures, failure in pool.map(command_bench, commands)]
+
+    lines = [
+        "Each block's shortest bench at the crossings of the specification's ranges, schematic, TRIM 8 for the plain decks",
+        "written by python3 -m pump.records crossings (plain decks of benches/ and command benches of pump.bench)",
+        "",
+        "crossing     process  res/cap  temp (C)  VDD (V)  VDDL (V)",
+    ]
+    lines += [f"{corner:12} {process:7}  {passive:7}  {temp:8}  {vdd:7}  {vddl:8}"
+              for corner, (process, passive, temp, vdd, vddl) in CROSSINGS.items()]
+    for name in (*CROSSING_DECKS, *CROSSING_COMMANDS):
+        lines += ["", f"{name}:"]
+        for corner, found, figures, failure in results:
+            if found != name:
+                continue
+            shown = "failed: " + failure if figures is None else ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
+            lines.append(f"  {corner:12} {shown}")
+    return "\n".join(lines) + "\n"
+
+
+RECORDS_BY_NAME = {
+    "trimcodes": ("trim_codes.txt", trim_codes),
+    "range7": ("range7_slow.txt", range_seven),
+    "netcharge": ("netcharge_samples.txt", net_charge_samples),
+    "acquisition": ("acquisition.txt", acquisition),
+    "crossings": ("crossings.txt", crossings),
+}
 
 
 def main(arguments):

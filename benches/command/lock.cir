@@ -5,16 +5,16 @@
 .param tref={1/16.368e6}
 VREFS REFS 0 PULSE(0 {vddl} 9.95n 100p 100p {tref/2-100p} {tref})
 Rref REFS REF 50
-Xvco VCTRL FB 0 vco_model vddl={vddl} t_first=9.2n
+Xvco VCTRL FB 0 vco_model vddl={vddl} t_first=@FB_FIRST@
 
-* both filter capacitors and the dump node 100 mV below lock
-.ic v(VCTRL)=1.4 v(xdut.xlf.lfz)=0 v(xdut.vx)=1.4
+* both filter capacitors and the dump node off lock
+.ic v(VCTRL)=@VSTART@ v(xdut.xlf.lfz)=0 v(xdut.vx)=@VSTART@
 
 .options method=gear reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vctrl)
-tran 50p 20u 0 200p
+tran 50p @TSTOP@ 0 200p
 wrdata @EDGES@ v(ref) v(fb) v(vctrl)
 .endc
