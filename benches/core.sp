@@ -1,0 +1,37 @@
+drawn pump core alone, range 4, trim 8, both sources on into out
+.param vset=1.5
+
+* supply, reference and bias at range 4
+Vdd VDD 0 {vdd}
+Iref 0 IREF 50u
+Xbias IREF IMP IMN VBPC VBNC VBO VDD 0 VDD 0 0 VDD 0 cp_bias
+Xfilt IMP GPO IMN GNO VX VDD 0 cp_gatefilter
+
+* up and dn steered to out, cascode gates enabled
+Vup UP 0 {vdd}
+Vupb UPB 0 0
+Vdn DN 0 {vdd}
+Vdnb DNB 0 0
+
+* trim 8: only the 8-unit leg switched in
+Xcore OUT VX UP UPB DN DNB 0 VDD 0 VDD 0 VDD VDD VDD IMP IMN GPO GNO VBPC VBNC VDD 0 cp_core
+
+* out forced and swept, vx held at the same voltage
+Vout OUT 0 {vset}
+Evx VX 0 OUT 0 1
+
+.control
+save i(vout) i(evx) v(vdd)
+dc Vout 0.6 2.4 0.02
+let mismatch = 100 * abs(i(vout)) / 400u
+meas dc mismatch_pct max mismatch
+let vdd_now = v(vdd)[0]
+alter vdn dc=0
+alter vdnb dc=$&vdd_now
+op
+let iup_ua = i(vout) * 1e6
+let idn_ua = -i(evx) * 1e6
+echo "iup_ua = $&iup_ua"
+echo "idn_ua = $&idn_ua"
+.endc
+.end
