@@ -1,8 +1,9 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/cplf.toml
+KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all trim lock test check range7 trimcodes clean
+.PHONY: all trim lock test layout plot check range7 trimcodes clean
 
 all: trim lock
 
@@ -15,8 +16,15 @@ lock:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+layout:
+	$(KLAYOUT) -r layout/cp_core.py
+
+plot: layout
+	$(KLAYOUT) -r layout/plot.py
+
+check: test layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/cp_core.toml
 
 range7:
 	$(PYTHON) -m pump.records range7
