@@ -1,4 +1,6 @@
 drawn pump core alone, range 4, trim 8, both sources on into out
+.include spice/cp_bias.spice
+.include spice/cp_gatefilter.spice
 .param vset=1.5
 
 * supply, reference and bias at range 4
