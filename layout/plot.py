@@ -1,0 +1,20 @@
+import os
+
+import klayout.db as db
+import klayout.lay as lay
+
+GDS = "build/gds/cp_core.gds"
+PNG = "doc/cp_core_layout.png"
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.load_layout(GDS, False)
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+
+# implants, thick oxide, markers and texts hide the devices in a small picture
+for props in view.each_layer():
+    if props.source_layer in (14, 32, 40, 44, 51, 63) or props.source_datatype != 0:
+        props.visible = False
+view.save_image_with_options(PNG, 800, 1000, 0, 2, 0, db.DBox(), False)
