@@ -25,3 +25,33 @@ Benches that lost their own results
 -----------------------------------
 
 The linearity bench first printed zero charge at every offset. Each ``reset`` starts a new plot, so the pump currents measured before the loop, and the capacitor currents saved before it, were gone inside the loop. The currents are now kept as control variables, and the save list is given again after every ``reset``. In the same bench, ``if error > $worst`` wrote a file named after the variable, because ``>`` is a redirection in the ngspice control language; the comparison now uses ``gt``.
+
+Thick-oxide gaps and latch-up distance in the first core layout
+---------------------------------------------------------------
+
+The first build of cp_core failed TGO.e and LU.a. Each hv PCell draws its own ThickGateOx 0.62 um past its active area, which left gaps under 0.86 um between the rows of an array, and no unit had a well tie within 20 um. One ThickGateOx box now covers the whole core. Tap strips run 2 um above the top row and below the bottom row, where a further row of units would be, so the outer units see the same active neighbours as the inner ones. A third ntap strip between the second and third PMOS row keeps every PMOS unit within 20 um of a tie.
+
+Metal notches and small pads in the core layout
+-----------------------------------------------
+
+The second build failed four metal rules:
+
+* M2.b and M3.b at the right VDD riser. The row tracks stopped at the riser centre while the via pads reached past it. Every track now runs to the far edge of its riser.
+* M1.d. The gate contact pads were 0.26 um square (0.068 um2 against 0.09 um2). They are now 0.30 by 0.32 um.
+* M1.b. A 0.26 um stub under a 0.30 um pad left 0.02 um steps, which the deck counts as notches. Stubs are now as wide as the pads.
+* V1.b. The vias that tie a tap strip to its rail were 0.21 um apart. They are now 0.23 um apart.
+
+Core row judged on the schematic of its fixtures
+------------------------------------------------
+
+The first full run of signoff/cp_core.toml failed core_range_mismatch with "cp_bias, cp_gatefilter has no layout yet". Both blocks were listed as cells with an empty layout, which makes signoff treat a row that simulates them as one whose layout is missing. The core bench now includes their subcircuits as fixtures, and cp_core is the only cell of that configuration, so the row is judged on the extracted core.
+
+Steering-node probe in the core bench
+-------------------------------------
+
+The AC reading of the SU and SD capacitances first failed with 'RHS invalid', because the bench's save list did not hold v(xcore.su) and v(xcore.sd), and then with 'no such variable', because the second ac analysis starts a new plot and hides the first result. Both nodes are now in the save list, and each value is printed right after its own analysis.
+
+Extracted core device count
+---------------------------
+
+Magic writes one device for every finger, including the fingers of a multi-finger PCell, so the drawn core gives 186 device lines against the 24 of its schematic. The 151 array units are one finger each because they must be interleaved. Every device that need not be interleaved is drawn with as few fingers as its shape allows: the cascodes are 64 um (PMOS) and 32 um (NMOS) fingers turned on their side, the trim switches are single fingers of 2 to 16 um, and the end dummies of each array are one finger the height of all rows. In a whole-path transient the extracted core adds about 160 PSP instances to the 300 of the schematic path.
