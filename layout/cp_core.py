@@ -151,7 +151,7 @@ def array(kind, w, pattern, rows_y, tracks, gate_tracks, risers, rail):
             box("m1", x - 0.15, yg - 0.145, x + 0.15, y)
             box("via1", x - 0.095, yg - 0.095, x + 0.095, yg + 0.095)
 
-    # end dummies: one finger the height of all rows on each side, which costs two devices, not eight
+    # end dummies, one finger the height of all rows on each side, which costs two devices, not eight
     for x in (-PITCH, columns * PITCH):
         dummy = mos(kind, rows_y[-1] + w - rows_y[0], UNIT_L, 1, x, rows_y[0])
         tie_dummy(dummy)
@@ -203,7 +203,7 @@ def main():
     array("nmosHV", 4.0, [[nets[ch] for ch in row] for row in down], n_rows, n_tracks, n_gates, n_risers, "VSS")
 
     # well ties 2 um from the outer rows, where the next row of units would be, so that the outer units
-    # see the same neighbours as the inner ones; the middle strip keeps every unit within 20 um of a tie (LU.a)
+    # see the same neighbours as the inner ones. The middle strip keeps every unit within 20 um of a tie (LU.a)
     tap("ntap1", -9.5, 67.5, 54.0)
     tap("ntap1", -9.5, 67.5, 100.0)
     for x1, x2 in ((-9.5, -3.5), (0.2, 59.5), (63.2, 67.5)):
