@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cplf.toml
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all trim lock test layout plot check range7 trimcodes netcharge-samples acquisition crossings clean
+.PHONY: all trim lock test layout extract plot check range7 trimcodes netcharge-samples acquisition crossings clean
 
 all: trim lock
 
@@ -19,10 +19,14 @@ test:
 layout:
 	$(KLAYOUT) -r layout/cp_core.py
 
+extract: layout
+	$(SIGNOFF) extract signoff/cp_core.toml cp_core
+	$(PYTHON) layout/merge_units.py build/extracted/cp_core.spice build/extracted/cp_core_units.spice
+
 plot: layout
 	$(KLAYOUT) -r layout/plot.py
 
-check: test layout
+check: test extract
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/cp_core.toml
 
