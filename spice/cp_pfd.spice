@@ -41,18 +41,18 @@ Xmbn ENB EN VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ as above
 
 * up source off in down-only mode
 * the gate-at-vddl devices take their source from the pin and conduct only while that pin is low
-Xmup1 UPOFFB UPOFF VDD VDD sg13_hv_pmos w=0.3u l=1u $ weak cross pair
-Xmup2 UPOFF UPOFFB VDD VDD sg13_hv_pmos w=0.3u l=1u $ as above
-Xmus UPOFFB TM_DN TM_UP VSS sg13_hv_nmos w=1u l=0.45u $ on only for tm_dn high and tm_up low
-Xmur1 UPOFF TM_UP VSS VSS sg13_hv_nmos w=1u l=0.45u $ gate at vddl, static
-Xmur2 UPOFF VDDL TM_DN VSS sg13_hv_nmos w=1u l=0.45u $ on while tm_dn is low
+Xmup1 UPOFFB UPOFF VDD VDD sg13_hv_pmos w=0.3u l=2u $ weak cross pair, long so the pull-downs win with 240 mV to spare
+Xmup2 UPOFF UPOFFB VDD VDD sg13_hv_pmos w=0.3u l=2u $ as above
+Xmus UPOFFB TM_DN TM_UP VSS sg13_hv_nmos w=2u l=0.45u $ on only for tm_dn high and tm_up low, vgs at most vddl
+Xmur1 UPOFF TM_UP VSS VSS sg13_hv_nmos w=2u l=0.45u $ gate at vddl, static
+Xmur2 UPOFF VDDL TM_DN VSS sg13_hv_nmos w=2u l=0.45u $ on while tm_dn is low
 
 * down sink off in up-only mode
-Xmdp1 DNOFFB DNOFF VDD VDD sg13_hv_pmos w=0.3u l=1u $ weak cross pair
-Xmdp2 DNOFF DNOFFB VDD VDD sg13_hv_pmos w=0.3u l=1u $ as above
-Xmds DNOFFB TM_UP TM_DN VSS sg13_hv_nmos w=1u l=0.45u $ on only for tm_up high and tm_dn low
-Xmdr1 DNOFF TM_DN VSS VSS sg13_hv_nmos w=1u l=0.45u $ gate at vddl, static
-Xmdr2 DNOFF VDDL TM_UP VSS sg13_hv_nmos w=1u l=0.45u $ on while tm_up is low
+Xmdp1 DNOFFB DNOFF VDD VDD sg13_hv_pmos w=0.3u l=2u $ weak cross pair
+Xmdp2 DNOFF DNOFFB VDD VDD sg13_hv_pmos w=0.3u l=2u $ as above
+Xmds DNOFFB TM_UP TM_DN VSS sg13_hv_nmos w=2u l=0.45u $ on only for tm_up high and tm_dn low
+Xmdr1 DNOFF TM_DN VSS VSS sg13_hv_nmos w=2u l=0.45u $ gate at vddl, static
+Xmdr2 DNOFF VDDL TM_UP VSS sg13_hv_nmos w=2u l=0.45u $ on while tm_up is low
 .ends
 
 .subckt cp_pfd_half CLK RESET TEST DRIVEB OUT OUTB VDD VDDL VSS
@@ -64,8 +64,9 @@ Xmdr2 DNOFF VDDL TM_UP VSS sg13_hv_nmos w=1u l=0.45u $ on while tm_up is low
 * arm is precharged while the clock is low and cleared by the reset. the clock edge sets the
 * latch only while armed, and the latch holds through the clock's low phase until the reset
 Xmap1 arm_mid CLK VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u $ precharge has the whole low phase
-Xmap2 arm RESET arm_mid VDDL sg13_lv_pmos w=0.5u l=0.13u $ as above
+Xmap2 arm Q arm_mid VDDL sg13_lv_pmos w=0.5u l=0.13u $ off once set, so the reset never fights the precharge
 Xman arm RESET VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ clears arm early in the reset pulse
+Xmap3 arm QB VDDL VDDL sg13_lv_pmos w=0.15u l=0.5u $ weak, holds arm high while set
 Xmqp1 QB arm VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u $ clear, also holds qb high while the supply ramps
 Xmqp2 QB CLK qb_hold VDDL sg13_lv_pmos w=1.2u l=0.13u $ holds qb high when cleared, off before the set
 Xmqp3 qb_hold Q VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u $ as above
@@ -112,8 +113,8 @@ Xmon2 OUTB fallb VSS VSS sg13_hv_nmos w=0.45u l=0.45u m=5 $ five units
 
 .subckt cp_pfd_level IN OUT OUTB VDD VDDL VSS
 * the input pin itself pulls out low through xmn2, which saves an input inverter
-Xmp1 OUTB OUT VDD VDD sg13_hv_pmos w=0.3u l=1u $ weak cross pair, no static current
-Xmp2 OUT OUTB VDD VDD sg13_hv_pmos w=0.3u l=1u $ as above
-Xmn1 OUTB IN VSS VSS sg13_hv_nmos w=1u l=0.45u $ gate at vddl, beats the weak pair at the slow corner
-Xmn2 OUT VDDL IN VSS sg13_hv_nmos w=1u l=0.45u $ source on the pin, on while the pin is low
+Xmp1 OUTB OUT VDD VDD sg13_hv_pmos w=0.3u l=2u $ weak cross pair, no static current
+Xmp2 OUT OUTB VDD VDD sg13_hv_pmos w=0.3u l=2u $ as above
+Xmn1 OUTB IN VSS VSS sg13_hv_nmos w=2u l=0.45u $ gate at vddl, still wins at the slow corner with vddl 240 mV low
+Xmn2 OUT VDDL IN VSS sg13_hv_nmos w=2u l=0.45u $ source on the pin, on while the pin is low
 .ends
