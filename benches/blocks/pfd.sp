@@ -8,27 +8,27 @@ cp_pfd block bench, pulse widths, overlap, delays, skew, phase offsets, narrow f
 .include ../../spice/cp_pfd.spice
 
 .param period=61.0948n start=10n offset=0 fb_high={period/2-100p} clock=1 sequence=0 ramp=0 ramp_time=10u
-.param step_time=100n level=vddl
+.param step_time=100n supply=vddl
 .csparam period={period}
 .csparam start={start}
 .csparam vdd_half={vdd/2}
 .csparam vddl_half={vddl/2}
 .csparam vddl_corner={vddl}
 .csparam step_time={step_time}
-.func pin(bit, idle) {level*(sequence*bit + (1-sequence)*idle)*(1-ramp)}
-.func pin_end(bit, idle) {level*(sequence*bit + (1-sequence)*idle)}
+.func pin(bit, idle) {supply*(sequence*bit + (1-sequence)*idle)*(1-ramp)}
+.func pin_end(bit, idle) {supply*(sequence*bit + (1-sequence)*idle)}
 
 * supplies
 Vvdd vdd_source 0 pwl(0 {vdd*(1-ramp)} {ramp_time} {vdd})
 Rvdd vdd_source vdd 1
-Vvddl vddl_source 0 pwl(0 {level*(1-ramp)} {ramp_time} {level})
+Vvddl vddl_source 0 pwl(0 {supply*(1-ramp)} {ramp_time} {supply})
 Rvddl vddl_source vddl 1
 
 * clocks
 * a positive offset delays fb, a negative one delays ref, so the leading clock always has the first edge
-Vref ref_source 0 pulse(0 {level*clock} {start+max(-offset, 0)} 100p 100p {period/2-100p} {period})
+Vref ref_source 0 pulse(0 {vddl*clock} {start+max(-offset, 0)} 100p 100p {period/2-100p} {period})
 Rref ref_source ref 50
-Vfb fb_source 0 pulse(0 {level*clock} {start+max(offset, 0)} 100p 100p {fb_high} {period})
+Vfb fb_source 0 pulse(0 {vddl*clock} {start+max(offset, 0)} 100p 100p {fb_high} {period})
 Rfb fb_source fb 50
 
 * static pins, range 4 and trim 8 in the clocked runs
@@ -239,17 +239,20 @@ echo "table_margin = $&margin"
 echo "static_ivdd_na = $&leak_na"
 
 * static margin
-* the truth table is repeated at lower vddl, pins included, to find the lowest level at which every
-* static line still switches against its weak cross pair, by bisection to 10 mV
+* the truth table is repeated with vddl and the pins lowered together, to find by bisection to
+* 10 mV how far vddl can fall before a static line no longer switches against its weak cross
+* pair. a run that does not finish counts as a failure
 set pass_level = "$&vddl_corner"
 set fail_level = 0.3
 let gap = $pass_level - $fail_level
 while gap gt 0.01
   let try = ($pass_level + $fail_level)/2
   set try = "$&try"
-  alterparam level=$try
+  alterparam supply=$try
   reset
   tran 100p $&tstop 0 1n
+  let wrong = 1
+  let wrong = (time[length(time)-1] lt 0.999*tstop)
   compose e_upoff values 0 0 1 0 0 0
   compose e_dnoff values 0 1 0 0 0 0
   compose e_en values 0 1 1 1 1 0
@@ -263,7 +266,6 @@ while gap gt 0.01
   let e_upoffb = 1 - e_upoff
   let e_dnoffb = 1 - e_dnoff
   let e_enb = 1 - e_en
-  let wrong = 0
   let k = 0
   while k lt 6
     let at = (k + 0.95)*step_time
@@ -288,7 +290,7 @@ let static_margin_mv = (vddl_corner - $pass_level)*1e3
 let lowest_vddl_mv = $pass_level*1e3
 echo "lowest_vddl_mv = $&lowest_vddl_mv"
 echo "static_margin_mv = $&static_margin_mv"
-alterparam level=$&vddl_corner
+alterparam supply=$&vddl_corner
 
 * power-up, clocks low
 alterparam sequence=0
