@@ -15,8 +15,8 @@ Xcdnb DNB VSS cap_cmim w=3.6u l=3.6u $ as above
 * reset
 * a nor of the two shifter inputs, whose slow pull-up is the reset delay. taking it from the
 * heavily loaded shifter inputs keeps its switching off the flip-flops' set path
-Xmrp1 reset_mid up_driveb VDDL VDDL sg13_lv_pmos w=0.3u l=0.44u $ length sets the reset pulse
-Xmrp2 reset dn_driveb reset_mid VDDL sg13_lv_pmos w=0.3u l=0.44u $ as above
+Xmrp1 reset_mid up_driveb VDDL VDDL sg13_lv_pmos w=0.3u l=0.57u $ length sets the reset pulse
+Xmrp2 reset dn_driveb reset_mid VDDL sg13_lv_pmos w=0.3u l=0.57u $ as above
 Xmrn1 reset up_driveb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ ends the reset once either flip-flop has cleared
 Xmrn2 reset dn_driveb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as above
 
