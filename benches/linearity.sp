@@ -11,9 +11,10 @@ Rddl VDDLS VDDL 1
 Iref 0 IREF 50u
 
 * clocks, held low while the currents are read
-Vref REFS 0 PULSE(0 0 10n 100p 100p {tref/2-100p} {tref})
+* a flat pulse still sets a breakpoint at every edge, so its period stays longer than the reading
+Vref REFS 0 PULSE(0 0 10n 100p 100p 1u 200u)
 Rref REFS REF 50
-Vfb FBS 0 PULSE(0 0 10n 100p 100p {tref/2-100p} {tref})
+Vfb FBS 0 PULSE(0 0 10n 100p 100p 1u 200u)
 Rfb FBS FB 50
 
 * control pins, up alone and then dn alone while the currents are read
@@ -92,5 +93,30 @@ foreach off 0 50p -50p 100p -100p 200p -200p 500p -500p 1n -1n 2n -2n
   end
 end
 echo "error_pct = $worst"
+
+* large offsets, whichever clock leads starts first so that the detector sees that offset and not its
+* complement; charge over four cycles between points 2 ns ahead of a leading edge, which no pulse spans
+set worst = 0
+foreach off 20n -20n 40n -40n 55n -55n
+  let ref_delay = 10n + ($off lt 0) * abs($off)
+  let fb_delay = 10n + ($off gt 0) * abs($off)
+  alter @vref[pulse] = [ 0 $high $&ref_delay 100p 100p 30.447n 61.095n ]
+  alter @vfb[pulse] = [ 0 $high $&fb_delay 100p 100p 30.447n 61.095n ]
+  save @c.xdut.xlf.xc1.c1[i] @c.xdut.xlf.xc2.c1[i] @c.xload.c1[i]
+  tran 20p 500n 0 500p
+  let lead = $off gt 0
+  meas tran q1 integ @c.xdut.xlf.xc1.c1[i] from=191.29n to=435.67n
+  meas tran q2 integ @c.xdut.xlf.xc2.c1[i] from=191.29n to=435.67n
+  meas tran q3 integ @c.xload.c1[i] from=191.29n to=435.67n
+  let q_cycle = (q1 + q2 + q3) / 4
+  let q_cycle_pc = q_cycle * 1e12
+  let expect = $off * (lead * $i_up + (1 - lead) * $i_dn)
+  let error = 100 * abs((q_cycle - $q_zero - expect) / expect)
+  echo "offset $off: charge $&q_cycle_pc pC, error $&error %"
+  if error gt $worst
+    set worst = "$&error"
+  end
+end
+echo "capture_error_pct = $worst"
 .endc
 .end
