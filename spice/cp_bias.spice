@@ -2,50 +2,66 @@
 .subckt cp_bias IREF IMP IMN VBPC VBNC VBO EN ENB RNG2 RNG1 RNG0 VDD VSS
 
 * reference
-Xref IREF IREF VSS VSS sg13_hv_nmos w=4u l=2u m=8 $ eight nmos units, 6.25 uA each at 50 uA
+* IREF sits one cascode gate-source voltage above the diode at R and is the gate bias of every
+* coded cascode, so each leg's drain sits at the diode's voltage at every code
+Xrc IREF IREF R VSS sg13_hv_nmos w=4u l=0.5u m=8 $ one cascode unit per 6.25 uA, as every coded cascode
+Xref R R VSS VSS sg13_hv_nmos w=4u l=2u m=8 $ eight nmos units, 6.25 uA each at 50 uA
+
+* cascode gates of the coded legs
+* a leg is switched at its cascode gate, between IREF and VSS, so no switch carries leg current
+Xi0p RB0 RNG0 VDD VDD sg13_hv_pmos w=1u l=0.5u $ static inverter, loaded by two gates
+Xi0n RB0 RNG0 VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xi0p
+Xg0p G0 RB0 IREF VDD sg13_hv_pmos w=1u l=0.5u $ no dc current, pmos because an nmos cannot pass IREF at 3.0 V
+Xg0n G0 RB0 VSS VSS sg13_hv_nmos w=1u l=0.5u $ carries no dc current
+Xi1p RB1 RNG1 VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xi0p
+Xi1n RB1 RNG1 VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xi0p
+Xg1p G1 RB1 IREF VDD sg13_hv_pmos w=1u l=0.5u $ as xg0p
+Xg1n G1 RB1 VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xg0n
+Xi2p RB2 RNG2 VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xi0p
+Xi2n RB2 RNG2 VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xi0p
+Xg2p G2 RB2 IREF VDD sg13_hv_pmos w=1u l=0.5u $ as xg0p
+Xg2n G2 RB2 VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xg0n
 
 * up master feed, set a
-Xa0 A0 IREF VSS VSS sg13_hv_nmos w=4u l=2u m=2 $ 0.25 iref
-Xa1 A1 IREF VSS VSS sg13_hv_nmos w=4u l=2u m=4 $ 0.5 iref
-Xa2 A2 IREF VSS VSS sg13_hv_nmos w=4u l=2u m=8 $ 1 iref
-Xsa0 ASUM RNG0 A0 VSS sg13_hv_nmos w=2u l=0.5u $ switch, drop under 5 mV
-Xsa1 ASUM RNG1 A1 VSS sg13_hv_nmos w=4u l=0.5u
-Xsa2 ASUM RNG2 A2 VSS sg13_hv_nmos w=8u l=0.5u
-Xca IMP VBNC ASUM VSS sg13_hv_nmos w=4u l=0.5u m=8 $ cascode at the core's density for code 4
+Xa0 A0 R VSS VSS sg13_hv_nmos w=4u l=2u m=2 $ 0.25 iref
+Xa1 A1 R VSS VSS sg13_hv_nmos w=4u l=2u m=4 $ 0.5 iref
+Xa2 A2 R VSS VSS sg13_hv_nmos w=4u l=2u m=8 $ 1 iref
+Xca0 IMP G0 A0 VSS sg13_hv_nmos w=4u l=0.5u m=2 $ units as xa0, the density of xrc
+Xca1 IMP G1 A1 VSS sg13_hv_nmos w=4u l=0.5u m=4 $ units as xa1, the density of xrc
+Xca2 IMP G2 A2 VSS sg13_hv_nmos w=4u l=0.5u m=8 $ units as xa2, the density of xrc
 
 * dn master feed, set b
-Xb0 B0 IREF VSS VSS sg13_hv_nmos w=4u l=2u m=2
-Xb1 B1 IREF VSS VSS sg13_hv_nmos w=4u l=2u m=4
-Xb2 B2 IREF VSS VSS sg13_hv_nmos w=4u l=2u m=8
-Xsb0 BSUM RNG0 B0 VSS sg13_hv_nmos w=2u l=0.5u
-Xsb1 BSUM RNG1 B1 VSS sg13_hv_nmos w=4u l=0.5u
-Xsb2 BSUM RNG2 B2 VSS sg13_hv_nmos w=8u l=0.5u
-Xcb PDG VBNC BSUM VSS sg13_hv_nmos w=4u l=0.5u m=8
+Xb0 B0 R VSS VSS sg13_hv_nmos w=4u l=2u m=2 $ as xa0
+Xb1 B1 R VSS VSS sg13_hv_nmos w=4u l=2u m=4 $ as xa1
+Xb2 B2 R VSS VSS sg13_hv_nmos w=4u l=2u m=8 $ as xa2
+Xcb0 PDG G0 B0 VSS sg13_hv_nmos w=4u l=0.5u m=2 $ as xca0
+Xcb1 PDG G1 B1 VSS sg13_hv_nmos w=4u l=0.5u m=4 $ as xca1
+Xcb2 PDG G2 B2 VSS sg13_hv_nmos w=4u l=0.5u m=8 $ as xca2
 
 * pmos turn for the dn master
 Xpd PDC PDG VDD VDD sg13_hv_pmos w=8u l=2u m=8 $ same unit and density as the core pmos master
 Xpdc PDG VBPC PDC VDD sg13_hv_pmos w=8u l=0.5u m=8 $ wide-swing diode, drain sits at the cascode drain
 Xpo POC PDG VDD VDD sg13_hv_pmos w=8u l=2u m=8 $ separate instance, must match xpd
-Xpoc IMN VBPC POC VDD sg13_hv_pmos w=8u l=0.5u m=8
+Xpoc IMN VBPC POC VDD sg13_hv_pmos w=8u l=0.5u m=8 $ as xpdc
 
 * cascode bias, set c at half current
-Xc0 C0 IREF VSS VSS sg13_hv_nmos w=4u l=2u m=1 $ 0.125 iref per range lsb
-Xc1 C1 IREF VSS VSS sg13_hv_nmos w=4u l=2u m=2
-Xc2 C2 IREF VSS VSS sg13_hv_nmos w=4u l=2u m=4
-Xsc0 VBPC RNG0 C0 VSS sg13_hv_nmos w=2u l=0.5u
-Xsc1 VBPC RNG1 C1 VSS sg13_hv_nmos w=4u l=0.5u
-Xsc2 VBPC RNG2 C2 VSS sg13_hv_nmos w=8u l=0.5u
+Xc0 C0 R VSS VSS sg13_hv_nmos w=4u l=2u m=1 $ 0.125 iref per range lsb
+Xc1 C1 R VSS VSS sg13_hv_nmos w=4u l=2u m=2 $ as xc0
+Xc2 C2 R VSS VSS sg13_hv_nmos w=4u l=2u m=4 $ as xc0
+Xsc0 VBPC RNG0 C0 VSS sg13_hv_nmos w=2u l=0.5u $ switch, 1 um a unit of its leg
+Xsc1 VBPC RNG1 C1 VSS sg13_hv_nmos w=4u l=0.5u $ as xsc0
+Xsc2 VBPC RNG2 C2 VSS sg13_hv_nmos w=8u l=0.5u $ as xsc0
 Xgp VBPC VBPC VDD VDD sg13_hv_pmos w=8u l=2u m=1 $ four times the unit density, about 2 vov below vdd
 Xgm VBNC VBPC VDD VDD sg13_hv_pmos w=8u l=2u m=1 $ copies set c into the nmos generator
 Xgn VBNC VBNC VSS VSS sg13_hv_nmos w=4u l=2u m=1 $ four times the unit density
 
 * ota bias
-Xo OB IREF VSS VSS sg13_hv_nmos w=12.8u l=2u $ 20 uA from 50 uA
-Xso VBO EN OB VSS sg13_hv_nmos w=4u l=0.5u
+Xo OB R VSS VSS sg13_hv_nmos w=12.8u l=2u $ 20 uA from 50 uA
+Xso VBO EN OB VSS sg13_hv_nmos w=4u l=0.5u $ switch, drop small against the ota's diode
 
 * power-down clamps
-Xpimp IMP EN VDD VDD sg13_hv_pmos w=1u l=0.5u
-Xpvbp VBPC EN VDD VDD sg13_hv_pmos w=1u l=0.5u
-Xpimn IMN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
-Xpvbn VBNC ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+Xpimp IMP EN VDD VDD sg13_hv_pmos w=1u l=0.5u $ minimum clamp, moves no current when off
+Xpvbp VBPC EN VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xpimp
+Xpimn IMN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xpimp
+Xpvbn VBNC ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xpimp
 .ends cp_bias
