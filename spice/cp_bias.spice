@@ -60,8 +60,26 @@ Xo OB R VSS VSS sg13_hv_nmos w=12.8u l=2u $ 20 uA from 50 uA
 Xso VBO EN OB VSS sg13_hv_nmos w=4u l=0.5u $ switch, drop small against the ota's diode
 
 * power-down clamps
-Xpimp IMP EN VDD VDD sg13_hv_pmos w=1u l=0.5u $ minimum clamp, moves no current when off
-Xpvbp VBPC EN VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xpimp
-Xpimn IMN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xpimp
-Xpvbn VBNC ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xpimp
+* the pmos clamps are gated from a local inverter, as in cp_ota
+Xen_p ENL ENB VDD VDD sg13_hv_pmos w=1u l=0.5u $ drives only clamp gates
+Xen_n ENL ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xen_p
+Xpvbp VBPC ENL VDD VDD sg13_hv_pmos w=1u l=0.5u $ minimum clamp, moves no current when off
+Xpvbn VBNC ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xpvbp
+Xppdg PDG ENL VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xpvbp
+Xppdc PDC ENL VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xpvbp
+Xppoc POC ENL VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xpvbp
+Xpvbo VBO ENL VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xpvbp
+
+* master gates held just under threshold in power-down
+* rail clamps on IMP and IMN would leave the core's source drains and unused trim legs between
+* off devices. under threshold the sources hold those nodes at their rail, and the core's
+* cascodes, off at VBPC and VBNC, block any current
+Xtu UTK R VSS VSS sg13_hv_nmos w=0.5u l=20u $ about 1/80 of a unit, 70 nA
+Xtus IMP ENB UTK VSS sg13_hv_nmos w=1u l=0.5u $ switch, carries only the 70 nA
+Xdu UPD IMP VDD VDD sg13_hv_pmos w=8u l=2u $ one core unit, so a source unit would carry the same 70 nA
+Xdus IMP ENL UPD VDD sg13_hv_pmos w=1u l=0.5u $ as xtus
+Xtd DTK IMP VDD VDD sg13_hv_pmos w=8u l=2u $ as xdu, copies the 70 nA into the dn master
+Xtds IMN ENL DTK VDD sg13_hv_pmos w=1u l=0.5u $ as xtus
+Xdd DND IMN VSS VSS sg13_hv_nmos w=4u l=2u $ one core nmos unit, as xdu
+Xdds IMN ENB DND VSS sg13_hv_nmos w=1u l=0.5u $ as xtus
 .ends cp_bias

@@ -1,4 +1,4 @@
-.subckt cp_ota INP INN OUT VBO VDD VSS
+.subckt cp_ota INP INN OUT VBO ENB VDD VSS
 
 * bias from the VBO current
 Xbias_diode VBO VBO VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=2 $ 20 uA, unit of every pmos mirror below
@@ -26,5 +26,25 @@ Xcascode_n1 mirror vbnc fold_p1 VSS sg13_hv_nmos w=100u l=0.5u ng=10 $ wide for 
 Xcascode_n2 OUT vbnc fold_p2 VSS sg13_hv_nmos w=100u l=0.5u ng=10 $ as cascode_n1
 Xmirror1 fold_p1 mirror VSS VSS sg13_hv_nmos w=240u l=1.5u ng=24 $ up to 150 uA at 0.15 V saturation, area sets its share of the offset
 Xmirror2 fold_p2 mirror VSS VSS sg13_hv_nmos w=240u l=1.5u ng=24 $ as mirror1
+
+* power-down clamps
+* every inner node goes to the rail that turns its devices off. the output is tied to the input,
+* so the steering nodes trade charge only between equal levels while the pfd runs.
+* the pmos clamps are gated from a local inverter. EN is held high only by a weak keeper in
+* cp_pfd, and with the clamps gated straight from it the operating point did not converge
+Xen_p en ENB VDD VDD sg13_hv_pmos w=1u l=0.5u $ drives only clamp gates
+Xen_n en ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xen_p
+Xoff_vbn vbn ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum clamp, moves no current when off
+Xoff_vbnc vbnc ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
+Xoff_vbpc vbpc en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
+Xoff_tail_p tail_p ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
+Xoff_fold_p1 fold_p1 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
+Xoff_fold_p2 fold_p2 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
+Xoff_mirror mirror ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
+Xoff_tail_n tail_n en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
+Xoff_fold_n1 fold_n1 en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
+Xoff_fold_n2 fold_n2 en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
+Xhold_n OUT ENB INP VSS sg13_hv_nmos w=1u l=0.5u $ carries only the steering nodes' charge, kohms suffice
+Xhold_p OUT en INP VDD sg13_hv_pmos w=1u l=0.5u $ as xhold_n, for vctrl near vdd
 
 .ends cp_ota

@@ -7,7 +7,7 @@ Xbias IREF IMP IMN VBPC VBNC VBO EN ENB RNG2 RNG1 RNG0 VDD VSS cp_bias
 Xcore VCTRL VX UP UPB DN DNB UPOFF UPOFFB DNOFF DNOFFB TRMB3 TRMB2 TRMB1 TRMB0
 + IMP IMN GPO GNO VBPC VBNC VDD VSS cp_core
 Xfilt IMP GPO IMN GNO VX VDD VSS cp_gatefilter
-Xota VCTRL VX VX VBO VDD VSS cp_ota
+Xota VCTRL VX VX VBO ENB VDD VSS cp_ota
 Xlf VCTRL VSS cp_lf
 
 * wire estimates between blocks
