@@ -25,3 +25,32 @@ Benches that lost their own results
 -----------------------------------
 
 The linearity bench first printed zero charge at every offset. Each ``reset`` starts a new plot, so the pump currents measured before the loop, and the capacitor currents saved before it, were gone inside the loop. The currents are now kept as control variables, and the save list is given again after every ``reset``. In the same bench, ``if error > $worst`` wrote a file named after the variable, because ``>`` is a redirection in the ngspice control language; the comparison now uses ``gt``.
+
+Pump current short at low range codes
+-------------------------------------
+
+The pump gave 90.9 uA at code 1, 385 uA at code 4 and 682 uA at code 7 at typical, against 100 uA a code. The coded legs of cp_bias fed one shared cascode whose gate was VBNC, a bias that moves with the code, so the legs' drains sat at VBNC less that cascode's gate-source voltage at the summed current: 0.195 V at code 1 (in triode), 0.340 V at code 4 and 0.431 V at code 7, against 0.849 V on the reference diode. UP and DN are fed by identical legs and moved together, so no mismatch row saw it.
+
+Each leg now has its own cascode at the density of a matching cascode stacked on the reference diode. The gate of that reference cascode is the IREF pin and biases every coded cascode, so every leg's drain sits at the diode's voltage at every code, within 26 mV (the leg cascodes see a higher drain voltage than the diode-connected one). A leg is switched at its cascode gate, and no switch carries leg current. IUP and IDN are within 0.72 % of 100 uA a code at codes 1, 4 and 7 at every corner, and the range bench keeps this as a row. The IREF pin now sits about 1.73 V above VSS at typical and 1.91 V at the slow corner, which the reference source must allow.
+
+No operating point at range 0
+-----------------------------
+
+At RANGE = 0 the operating point failed by every method. The clamps turned the bias and the OTA off and left VX, the summing nodes of the coded legs, the PMOS turn (PDG, PDC, POC), VBO and the OTA's inner nodes held only by off devices. With IMP clamped to VDD, the core's source drain PS, its master cascode node and the unused trim legs were also between off devices. A Newton iterate on such a node runs far out and the PSP model returns NaN.
+
+Every node of cp_bias and cp_ota now goes to the rail that turns its devices off, and VX is tied to VCTRL by a transmission gate, so the steering nodes trade charge only between equal levels while the PFD runs. IMP and IMN are no longer clamped to the rails. A 70 nA trickle through a one-unit diode holds each master gate just under threshold (IMP 0.6 V below VDD, IMN 0.53 V above VSS at typical). The core's sources then hold their drains and unused legs at the rail, and the core's cascodes, off at VBPC and VBNC, block any current. The pump also starts from the threshold rather than from the rail. The operating point converges at codes 0, 1, 4 and 7 in all four test modes at every corner, and the static VDD current at RANGE = 0 is 0.12 to 0.19 uA.
+
+Power-down clamps gated from EN
+-------------------------------
+
+The first set of PMOS clamps was gated straight from EN. The operating point at code 1, where every clamp is off, then failed by every method at typical and slow. With any one of the OTA's three bias clamps alone it converged, but with the vbpc clamp and either NMOS bias clamp it did not. EN is held high only by a weak keeper in cp_pfd. The PMOS clamps of each block are now gated by a local inverter driven from ENB, which is pulled low by the range inputs.
+
+Range bench stalled at a test-mode change
+-----------------------------------------
+
+The range bench stopped with "timestep too small" shortly after a change of test mode, at the fast corner with a 200 ns maximum step (and at typical with 2 us), where the mode latches in cp_pfd flip. It now runs with a 50 ns maximum step, about 90 s a corner.
+
+Power-down supply current with the clocks running
+-------------------------------------------------
+
+With RANGE = 0 and REF and FB running, VDD draws 17.8 to 21.8 uA against the 1 uA row. A separate supply for cp_pfd at typical showed 19.5 uA of the 19.6 uA in its UP and DN level shifters, which switch on every reference edge whatever the range. The bias, core and OTA take 0.14 uA. The fix belongs to cp_pfd, whose pulse shifters must stay still while EN is low, and the row stays open until then.
