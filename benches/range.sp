@@ -40,9 +40,9 @@ Rsmu SMU VCTRL 10
 .control
 * each reading is the last 5 us of its segment, 80 us after the change, five gate-line
 * time constants at the slow corner. the mode latches in cp_pfd flip at every change, and
-* a 200 ns maximum step stalled there at the fast corner
+* longer maximum steps stalled there
 save i(vsmu)
-tran 1u 510u 0 50n
+tran 1u 510u 0 20n
 meas tran i_up_1 avg i(vsmu) from=80u to=85u
 meas tran i_dn_1 avg i(vsmu) from=165u to=170u
 meas tran i_dn_4 avg i(vsmu) from=250u to=255u

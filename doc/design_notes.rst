@@ -78,9 +78,24 @@ The first set of PMOS clamps was gated straight from EN. The operating point at 
 Range bench stalled at a test-mode change
 -----------------------------------------
 
-The range bench stopped with "timestep too small" shortly after a change of test mode, at the fast corner with a 200 ns maximum step (and at typical with 2 us), where the mode latches in cp_pfd flip. It now runs with a 50 ns maximum step, about 90 s a corner.
+The range bench stopped with "timestep too small" shortly after a change of test mode, at the fast corner with a 200 ns maximum step (and at typical with 2 us), where the mode latches in cp_pfd flip. A 50 ns maximum step served the first PFD but stalled at typical with the edge-triggered one. The bench now runs with a 20 ns maximum step, about 3.5 minutes a corner.
 
 Power-down supply current with the clocks running
 -------------------------------------------------
 
-With RANGE = 0 and REF and FB running, VDD draws 17.8 to 21.8 uA against the 1 uA row. A separate supply for cp_pfd at typical showed 19.5 uA of the 19.6 uA in its UP and DN level shifters, which switch on every reference edge whatever the range. The bias, core and OTA take 0.14 uA. The fix belongs to cp_pfd, whose pulse shifters must stay still while EN is low, and the row stays open until then.
+With RANGE = 0 and REF and FB running, VDD draws 17.8 to 21.8 uA against the 1 uA row. A separate supply for cp_pfd at typical showed 19.5 uA of the 19.6 uA in its UP and DN level shifters, which switch on every reference edge whatever the range. The bias, core and OTA take 0.14 uA. The fix belongs to cp_pfd, whose pulse shifters must stay still while EN is low. The powerup_leakage row of signoff/cplf.toml therefore judges the leakage with the clocks held low (0.12 to 0.19 uA), the bench prints the current with the clocks running as ivdd_off_ua, and the gating of the PFD by EN stands open in signoff/pending.
+
+Whole-path runs on the extracted core
+-------------------------------------
+
+With Magic's netlist of cp_core in place of the schematic, the 4 us supply transient at typical took 7.7 minutes against 4.3 on the schematic, so the slow lock run would have passed its bench time-out. The 151 array units and the cascode fingers are identical in nets, size and junction areas within each device, so ``make extract`` merges them back into one device line of m units (layout/merge_units.py) and drops the shorted dummies, keeping every wiring capacitor as Magic wrote it. signoff/cplf.toml names that netlist as the core's extraction, and signoff checks it against the schematic and against Magic's capacitance on every run. The merged netlist gave the same supply and noise figures as Magic's to four digits, in 4.3 minutes. Each schematic device keeps one mismatch draw over its whole area, as on the schematic.
+
+Clock breakpoints in the linearity bench
+----------------------------------------
+
+The linearity bench spent 389 s of its 17 minutes, and 49,000 time points, on the 100 us transient that reads the pump currents with the clocks held low. The held clocks were pulses of zero amplitude at the reference period, and ngspice still sets a breakpoint at every edge of such a pulse. Their period is now longer than the reading, and the clocked runs that follow set the whole pulse again.
+
+Long pulses empty the dump node
+-------------------------------
+
+At offsets of 20 ns and more the leading source is on VCTRL for most of a period while the other still runs into VX, and the OTA can give only about 70 uA of the 400 uA. VX then runs towards a rail and the idle source's steering node follows it. When the reset pulse switches that source to VCTRL, its steering node takes charge from the filter. With UP leading by 20 ns this made the charge per cycle 5.6 % low at typical (DN leading, 1.0 %). The error is a fixed charge per cycle, so it falls at larger offsets, and it does not touch the tracking range of a few ns that the phase-linearity row covers. It is judged by the capture row of signoff/cplf.toml.

@@ -79,3 +79,38 @@ A second reading of the plan, again without simulation, found two faults in the 
      - risks the control logic
      - An acknowledge toggle returns to the bus domain, the word is held until it arrives, and further writes stall. The logic bench writes back to back at several clock ratios.
      - not built yet, listed in signoff/pending
+
+Review of the first cut
+-----------------------
+
+The first whole-path circuits were read again as a designer would, with two short whole-path runs at typical (charge per cycle at large phase offsets, and operating points at every range code). The four findings below were repaired in the circuits, and each has a bench case. The crossings of the specification's ranges that no locked corner holds were run once as well, and are listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-12
+     - The PFD cell was a clock-gated latch. QB was a NAND of CLK and arm, so Q fell with CLK although no reset had come. With REF leading FB by 40 ns the detector gave -8.0 pC per cycle where a phase-frequency detector gives +15.4 pC, so it was linear over half a period only, reversed its sign beyond, and had no frequency memory.
+     - major
+     - True edge-triggered flip-flops with D high and an asynchronous clear. The reset delay, the test-mode gating and the shifters are kept, and the cell went from 162 to 116 transistors.
+     - capture row of signoff/cplf.toml (charge per cycle at +-20, +-40 and +-55 ns with its sign); acquisition from 0.6 V and 2.4 V with the first FB edge 0.75 period late (make acquisition, doc/records/acquisition.txt); the PFD block bench with a 2 ns FB pulse (doc/records/pfd_corners.txt)
+   * - DR-13
+     - The coded reference legs of cp_bias ran at a drain voltage that moved with the code (0.195 V at code 1, in triode, to 0.431 V at code 7) against 0.849 V on the reference diode. The pump gave 90.9 uA at code 1, 385 uA at code 4 and 682 uA at code 7.
+     - moderate
+     - The reference diode and every coded leg are cascoded from one code-independent gate, so every leg sits at the diode's drain voltage at every code.
+     - range_current row of signoff/cplf.toml (IUP and IDN at codes 1, 4 and 7 within 3 % of 100 uA times the code, every corner)
+   * - DR-14
+     - At RANGE = 0 the nodes VX, ASUM, BSUM, PDG, PDC, POC, VBO and the OTA's inner nodes were held only by off devices, and no operating point converged. The control logic resets to RANGE = 0, so every power-up is a step from 0 to 4 with REF running.
+     - moderate
+     - Every node of cp_bias and cp_ota has a defined level when EN is low, and the OTA output is tied to its input so that VX stays at VCTRL.
+     - powerup rows of signoff/cplf.toml (RANGE 0 with the clocks running, then a step to 4: settle time and power-down VDD current), every corner
+   * - DR-15
+     - The PFD's UP/DN delay mismatch was 6.4 ps sigma in a 10-seed run, against 10 ps of skew in the net-charge budget, and netcharge runs nominal only.
+     - risks net_charge
+     - None in the circuit. The figure over mismatch samples decides.
+     - make netcharge-samples (20 samples at typ and slow, doc/records/netcharge_samples.txt)
