@@ -20,7 +20,7 @@ Vinp inp_source 0 {vinp}
 Rdd_v vdd_source vdd_v 1
 Rinp_v inp_source inp_v 1k
 Ibias_v vbo_v 0 20u
-Xota_v inp_v inn_v out_v vbo_v vdd_v 0 cp_ota
+Xota_v inp_v inn_v out_v vbo_v 0 vdd_v 0 cp_ota
 Xcvx_v out_v 0 cap_cmim w=81.65u l=81.65u
 Cjunction_v out_v 0 0.6p
 Iload_v out_v 0 {iload}
@@ -30,7 +30,7 @@ Vprobe_v inn_v out_v dc 0 ac 1
 Rdd_i vdd_source vdd_i 1
 Rinp_i inp_source inp_i 1k
 Ibias_i vbo_i 0 20u
-Xota_i inp_i inn_i out_i vbo_i vdd_i 0 cp_ota
+Xota_i inp_i inn_i out_i vbo_i 0 vdd_i 0 cp_ota
 Xcvx_i out_i 0 cap_cmim w=81.65u l=81.65u
 Cjunction_i out_i 0 0.6p
 Iload_i out_i 0 {iload}
@@ -43,7 +43,7 @@ Rinp_g inp_source inp_g 1k
 Ibias_g vbo_g 0 20u
 Vinn_g inn_g inp_source dc 0 ac 1
 Vhold_g out_g inp_source dc 0
-Xota_g inp_g inn_g out_g vbo_g vdd_g 0 cp_ota
+Xota_g inp_g inn_g out_g vbo_g 0 vdd_g 0 cp_ota
 
 .control
 set noaskquit
