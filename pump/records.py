@@ -12,6 +12,9 @@ from pump import bench, deck, ngspice
 
 RECORDS = deck.PROJECT / "doc" / "records"
 BLOCKS = ["cp_pfd", "cp_bias", "cp_core", "cp_gatefilter", "cp_ota", "cp_lf"]
+SAMPLES = 20
+ACQUISITION_STOP = 40e-6
+JOBS = int(os.environ.get("RECORD_JOBS", "4"))
 
 # process, resistor and capacitor corner, temperature, VDD, VDDL, as signoff/cplf.limits.toml states them
 CORNERS = {
