@@ -35,7 +35,7 @@ CROSSINGS = {
     "ff_wcs": ("ff", "wcs", 105, 3.6, 1.32),
     "ss_bcs": ("ss", "bcs", -40, 3.0, 1.08),
 }
-CROSSING_DECKS = ("range", "ota", "noise", "supply")
+CROSSING_DECKS = ("range", "ota", "noise")
 CROSSING_COMMANDS = ("trim", "startup")
 
 
