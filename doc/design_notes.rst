@@ -98,4 +98,4 @@ The linearity bench spent 389 s of its 17 minutes, and 49,000 time points, on th
 Long pulses empty the dump node
 -------------------------------
 
-At offsets of 20 ns and more the leading source is on VCTRL for most of a period while the other still runs into VX, and the OTA can give only about 70 uA of the 400 uA. VX then runs towards a rail and the idle source's steering node follows it. When the reset pulse switches that source to VCTRL, its steering node takes charge from the filter. With UP leading by 20 ns this made the charge per cycle 5.6 % low at typical (DN leading, 1.0 %). The error is a fixed charge per cycle, so it falls at larger offsets, and it does not touch the tracking range of a few ns that the phase-linearity row covers. It is judged by the capture row of signoff/cplf.toml.
+At offsets of 20 ns and more the leading source is on VCTRL for most of a period while the other still runs into VX, and the OTA can give only about 70 uA of the 400 uA that VX then lacks. VX runs towards a rail, the idle source and its steering node leave their operating point, and the charge per cycle falls short of the pump current times the offset. In the clean-clone sign-off run on the extracted core the shortfall was 6.0 % at +20 ns, 5.2 % at +-40 ns and 7.4 % at +55 ns at typical, and 15.9 % at -55 ns (17.8 % at fast), where REF comes only 6.1 ns before the next FB edge and VX has no time to return. The sign was right at every offset, so acquisition is slower but never reversed. The capture row therefore stands in signoff/pending. A larger OTA output current, or a clamp that holds the idle steering node near VCTRL, has not been tried yet.

@@ -102,7 +102,7 @@ The first whole-path circuits were read again as a designer would, with two shor
    * - DR-13
      - The coded reference legs of cp_bias ran at a drain voltage that moved with the code (0.195 V at code 1, in triode, to 0.431 V at code 7) against 0.849 V on the reference diode. The pump gave 90.9 uA at code 1, 385 uA at code 4 and 682 uA at code 7.
      - moderate
-     - The reference diode and every coded leg are cascoded from one code-independent gate, so every leg sits at the diode's drain voltage at every code.
+     - A cascode of the same density sits on the reference diode and on every coded leg, all with their gates at the IREF node, so every leg's drain lies within 26 mV of the diode's at every code and corner. The legs are switched at their cascode gates, so no switch carries leg current.
      - range_current row of signoff/cplf.toml (IUP and IDN at codes 1, 4 and 7 within 3 % of 100 uA times the code, every corner)
    * - DR-14
      - At RANGE = 0 the nodes VX, ASUM, BSUM, PDG, PDC, POC, VBO and the OTA's inner nodes were held only by off devices, and no operating point converged. The control logic resets to RANGE = 0, so every power-up is a step from 0 to 4 with REF running.

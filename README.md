@@ -9,7 +9,7 @@ luff-pump is a trimmed charge pump and loop filter hard macro for the 1.571 GHz 
  TM_UP─►│ DFF, DFF, AND,     │ DN,DNB  │ UP master + 8x source + trim │ OUT  │ cp_lf  │
  TM_DN─►│ reset delay, test  │────────►│ DN master + 8x sink          │──┬──►│ C1,R,C2│
  RANGE─►│ mode gating, level │ TRMB    │ cascodes, steering pairs,    │  │   └────────┘
- TRIM ─►│ shifters           │────────►│ gate RC filters, VX decap    │  └──────────► VCTRL
+ TRIM ─►│ shifters           │────────►│ (filters in cp_gatefilter)   │  └──────────► VCTRL
         └────────────────────┘ RNG,EN  └──────────────────────────────┘
                                   │        ▲ IMP, IMN, VBPC, VBNC  │VX ▲
                                   ▼        │                       ▼   │
@@ -43,22 +43,29 @@ The lock run is the longest: about 12 minutes on one thread at typ, 13 at fast a
 | Command | What it does |
 |---|---|
 | `make` | trims the typical die and runs the whole-path lock at the typical corner, and prints their figures |
-| `make check` | the pytest cases, then `signoff run signoff/cplf.toml`, as CI runs it |
+| `make layout` | draws cp_core into build/gds/cp_core.gds (layout/cp_core.py, KLayout and the kit's PCells) |
+| `make extract` | extracts the drawn core with `signoff extract` and merges its parallel units (layout/merge_units.py) into the netlist that the whole-path rows simulate |
+| `make plot` | redraws doc/cp_core_layout.png from the GDS (layout/plot.py) |
+| `make check` | the pytest cases, the layout and its extraction, then `signoff run` on signoff/cplf.toml and on signoff/cp_core.toml, as CI runs it |
 | `make trimcodes` | records the UP current at all 16 trim codes (doc/records/trim_codes.txt) |
 | `make range7` | records the usable VCTRL range at RANGE 7 at the slow corner (doc/records/range7_slow.txt) |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges that no locked corner holds (doc/records/crossings.txt) |
+| `make acquisition` | runs the lock bench from VCTRL 0.6 V and 2.4 V with the first FB edge 0.75 of a period late, at typ and slow (doc/records/acquisition.txt) |
+| `make netcharge-samples` | runs the netcharge bench on 20 fixed-seed mismatch samples at typ and slow (doc/records/netcharge_samples.txt) |
 
-`.ci/run` installs pytest and numpy and runs `make check`, with an empty HOME if need be.
+The record targets run on the schematic of every block, with `RECORD_JOBS` ngspice runs at once (4 by default). `.ci/run` installs pytest and numpy and runs `make check`, with an empty HOME if need be.
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with OSDI, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its reason.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with OSDI, KLayout with its Python module, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, with its reason.
 
 ## Layout of the sources
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a block (cp_pfd, cp_bias, cp_core, cp_ota, cp_lf) and the top cplf, which only wires them and holds the estimated wire loads |
-| benches/ | plain ngspice decks (linearity, ota, noise, supply), the bench model of the VCO, and benches/command/, the bodies of the command benches |
+| spice/ | one subcircuit a block (cp_pfd, cp_bias, cp_core, cp_gatefilter, cp_ota, cp_lf) and the top cplf, which only wires them and holds the estimated wire loads between them |
+| layout/ | the klayout.db script that draws cp_core, its plot, and the merge of the extracted units |
+| benches/ | plain ngspice decks (linearity, ota, noise, supply, range, powerup, and core for the drawn core alone), the bench model of the VCO, and benches/command/, the bodies of the command benches |
 | benches/blocks/ | block benches used while designing the OTA and the PFD |
 | pump/ | the trim procedure, the ngspice driver, the deck builder, the measurements and the command benches (`python3 -m pump.bench NAME`) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (cplf.toml for the whole macro, cp_core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | pytest cases, test inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | the design review, the design notes and recorded sweeps |
+| doc/ | the design review, the design notes, recorded runs (doc/records) and the layout plot |
