@@ -99,3 +99,45 @@ Long pulses empty the dump node
 -------------------------------
 
 At offsets of 20 ns and more the leading source is on VCTRL for most of a period while the other still runs into VX, and the OTA can give only about 70 uA of the 400 uA that VX then lacks. VX runs towards a rail, the idle source and its steering node leave their operating point, and the charge per cycle falls short of the pump current times the offset. In the clean-clone sign-off run on the extracted core the shortfall was 6.0 % at +20 ns, 5.2 % at +-40 ns and 7.4 % at +55 ns at typical, and 15.9 % at -55 ns (17.8 % at fast), where REF comes only 6.1 ns before the next FB edge and VX has no time to return. The sign was right at every offset, so acquisition is slower but never reversed. The capture row therefore stands in signoff/pending. A larger OTA output current, or a clamp that holds the idle steering node near VCTRL, has not been tried yet.
+
+PFD flip-flop state at the operating point
+------------------------------------------
+
+A true flip-flop holds its output through the clock's low phase, so with REF and FB low each latch of cp_pfd has two stable states and an unstable one between them. The operating point of the block bench fell back to gmin stepping and ended in any of them: Q at 0.51 V in both halves at the slow corner, or DN set and UP cleared after an unrelated change of driver width. A flip-flop set at time zero holds its pump on until the other clock's first edge, and for ever with the clocks stopped, as in the truth-table run. A ``.nodeset`` inside the subcircuit did not help, because ngspice drops it once gmin stepping starts.
+
+Each half now carries ``.ic v(Q)=0``, which holds Q at 0 V while the operating point of a transient is found and then releases it. The latch is also sized to favour the cleared state (a narrow PMOS and a wide NMOS in the Q inverter, a wide hold-high pair and a weak, long hold-low device). The supply-ramp run of the block bench and the start-up bench start from zero supplies, where the ``.ic`` changes nothing, and show that a ramp with the clocks low leaves both flip-flops cleared at every corner.
+
+PFD level-shifter boost cut off too early
+-----------------------------------------
+
+In the first version the output drivers sat directly on the level-shifter nodes, and each boost was cut off by the output that follows the opposite node. That output rose as soon as the falling node fell, so the boost of the rising node stopped at 1.5 V and UPB never crossed mid-supply within the reset pulse. A predriver now sits between shifter and driver, so each boost is cut off by the output that follows its own node, after that node has risen.
+
+Internal PFD net shorted to a pin
+---------------------------------
+
+The internal node of the TRIM3 shifter was named ``trim3``, which SPICE takes to be the pin TRIM3 because names are not case-sensitive. The shifter then drove the pin, and VDD carried 41 uA at rest. The internal nodes are now named ``trimN_high``.
+
+PFD reset gate on the set path
+------------------------------
+
+The first reset was a NAND of the two flip-flop outputs. Its switching loaded the Q node of the flip-flop that set last, so the lagging half was slower than the leading one by 1 to 2 ps, and the +50 ps offset came out 3 ps long. Part of that was numerical: at reltol 1e-4 with a 20 ps step, one half's delay moved by up to 2 ps with the other half's activity, so the block bench now runs at reltol 1e-5. The reset gate now takes the two level-shifter inputs, each of which also carries an 8 um high-voltage gate, so the reset gate's share of the load is small.
+
+PFD reset fighting the arm precharge
+------------------------------------
+
+At the fast corner a pulse that outlasted its own clock's high phase (offsets of 40 and 55 ns) came out 20 ps long. With the clock low, the precharge of the arm node, through a PMOS gated by the reset, stayed on while the slow reset edge rose, and fought the NMOS that clears arm. The precharge is now gated by Q, so it is off throughout a set state, and a weak PMOS driven by QB holds arm high while set.
+
+PFD width mismatch from a slow reset edge
+-----------------------------------------
+
+The reset delay sits in a long-channel NOR that drives the arm nodes directly. Ten mismatch samples of the block bench at typical gave 26.5 ps sigma of UP width minus DN width with this reset, against 9.4 ps for the old cell with the same seeds, because the slow edge turns the threshold mismatch of the small devices in each clear path into timing. Splitting the groups showed that the flip-flops gave 19.5 ps of it. A reset delay in the long NMOS stack of a NAND, followed by an inverter that gives both arm nodes a sharp edge, brought the figure to 7.8 ps in the same bench. That version came after the clean-clone sign-off run and is not in this cut, so the width mismatch stands in signoff/pending.
+
+UP/UPB skew set by predriver thresholds
+---------------------------------------
+
+The node that the boost pulls up lags the node that the input NMOS pulls down. Skewing the predriver thresholds to cancel that lag moved the UP/UPB skew from -17 ps to +80 ps for a small change of width, because the predriver then drove five output units with a weak edge. The predrivers are now balanced, and the boost width (2.6 um) sets the skew.
+
+Static control lines at low VDDL
+--------------------------------
+
+Each static line of the old cp_pfd switched by an NMOS with its gate at VDDL overpowering a 0.3/1 um PMOS cross pair. At the slow corner (ss, 3.0 V, -40 C) the three-high stack of EN stopped switching 12 mV below VDDL = 1.08 V, and the other lines between 50 and 100 mV below it. EN and ENB are now a CMOS gate on the full-swing RNG outputs, and each remaining pull-down is 2 um wide against a 0.3/2 um cross pair. The block bench lowers VDDL and the pins together to find the margin, which is now 244 mV at the slow corner.

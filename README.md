@@ -20,23 +20,34 @@ luff-pump is a trimmed charge pump and loop filter hard macro for the 1.571 GHz 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run signoff/cplf.toml`, verdict SIGNOFF OPEN), on the transistor-level schematic with estimated wire loads, since no layout is drawn yet. Trim rows hold 20 fixed-seed mismatch samples at each process; the other rows are nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistor and capacitor wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs).
+Every figure below comes from the clean-clone run of `.ci/run` (`signoff run signoff/cplf.toml` and `signoff run signoff/cp_core.toml`). The whole-path rows simulate the extracted cp_core (Magic, capacitance only, with its parallel units merged back into one device each) and the schematics of the other blocks. Trim rows hold 20 fixed-seed mismatch samples at each process, and the other rows are nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistor and capacitor wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs).
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| UP/DN mismatch after trim, worst of 20 samples (trim) | 1 % | 0.74 % | 0.75 % | 0.71 % |
-| mismatch over VCTRL 0.6 to 2.4 V (sweep) | 3 % | 0.24 % | 0.49 % | 0.29 % |
-| net charge per cycle at zero phase error (netcharge) | 30 fC | 6.9 fC | 3.5 fC | 9.1 fC |
-| phase linearity, +-50 ps to +-2 ns (linearity) | 10 % | 6.3 % | 6.6 % | 7.7 % |
-| OTA loop phase margin, worst of 0.6, 1.5, 2.4 V (ota) | 55 deg min | 76.1 deg | 76.8 deg | 74.9 deg |
-| output current noise at 100 kHz, .noise estimate (noise) | 50 pA/rtHz | 22.5 | 20.9 | 23.4 |
-| VDD / VDDL current, locked (supply) | 1.4 mA / 50 uA | 0.98 mA / 4.5 uA | | |
-| lock time from 100 mV off lock (lock) | 15 us | 9.8 us | 11.7 us | 7.8 us |
-| start-up after the supply ramp (startup) | 100 us | 46.3 us | 53.8 us | 39.3 us |
+| UP/DN mismatch after trim, worst of 20 samples (trim) | 1 % | 0.80 % | 0.78 % | 0.79 % |
+| mismatch over VCTRL 0.6 to 2.4 V (sweep) | 3 % | 0.29 % | 0.68 % | 0.33 % |
+| net charge per cycle at zero phase error (netcharge) | 30 fC | 2.6 fC | 1.5 fC | 3.5 fC |
+| phase linearity, +-50 ps to +-2 ns (linearity) | 10 % | 2.3 % | 2.9 % | 5.7 % |
+| charge against offset at +-20, +-40, +-55 ns, sign included (capture, own row) | 10 % | 15.9 % | @CAPSLOW@ | 17.8 % |
+| OTA loop phase margin, worst of 0.6, 1.5, 2.4 V (ota) | 55 deg min | 75.9 deg | 76.6 deg | 74.6 deg |
+| output current noise at 100 kHz, .noise estimate (noise) | 50 pA/rtHz | 22.9 | 21.4 | 23.8 |
+| VDD / VDDL current, locked (supply) | 1.4 mA / 50 uA | 1.00 mA / 4.0 uA | | |
+| lock time from 100 mV off lock (lock) | 15 us | @LOCKTYP@ | @LOCKSLOW@ | @LOCKFAST@ |
+| start-up after the supply ramp (startup) | 100 us | 44.0 us | 49.5 us | 37.3 us |
+| IUP and IDN at RANGE 1, 4, 7 against 100 uA a code (range, own row) | 3 % | 0.76 % | 0.74 % | 0.83 % |
+| VX within 10 mV of VCTRL after RANGE 0 to 4 with clocks running (powerup, own row) | 100 us | @PUTYP@ | @PUSLOW@ | @PUFAST@ |
+| VDD leakage at RANGE 0, clocks held (powerup, own row) | 1 uA | @LKTYP@ | @LKSLOW@ | @LKFAST@ |
+| drawn core alone, UP against DN over 0.6 to 2.4 V (core, cp_core.toml) | 3 % | 0.29 % | 0.67 % | 0.33 % |
 
-Before trim, the UP current at TRIM = 8 lay within 2.3 % of the DN current in every sample at typ and fast (worst of 20, from the trim logs of `signoff sim` runs). The trim step is 1/64 of the nominal current (6.0 uA at typ, doc/records/trim_codes.txt), and code 8 gives the nominal UP current. The pump current at RANGE = 4 is 385 uA at typ rather than 400 uA, because the coded reference legs run at a lower drain voltage than the reference diode; the loop figures above include that. At RANGE = 7 and the slow corner, UP stays within 1 % of its 1.5 V value up to VCTRL = 2.10 V and DN down to 0.55 V (doc/records/range7_slow.txt).
+The capture row is open. Its sign is right at every offset, and the ±20 and ±40 ns points lie within 6.3 %, but at -55 ns the dump node runs to a rail during the long DN pulse (doc/design_notes.rst). The net charge sits far inside the 15 fC design aim, with VX within 0.6 mV of VCTRL and UP within 0.8 uA of DN after trim at every corner. The power-down leakage row is judged with the clocks held low. With REF and FB running at RANGE 0 the PFD's level shifters still draw 18 to 22 uA from VDD, which is listed as open.
 
-The lock run is the longest: about 12 minutes on one thread at typ, 13 at fast and 22 at slow, against the plan's 15 minutes. Its bench allows 45 minutes, and the whole sign-off run took 26 minutes on 8 cores. The Python model, the drawn core, the control logic and the datasheet are not built yet; signoff/pending lists them with every row that they carry.
+The range code now sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt). The trim step is 1/64 of the nominal current and code 8 gives the nominal UP current (doc/records/trim_codes.txt, recorded on the schematic before the bias repair, at 385 uA). doc/records/range7_slow.txt was recorded before the bias repair too, and holds the old 681 uA at RANGE 7.
+
+## Layout
+
+![cp_core layout](doc/cp_core_layout.png)
+
+cp_core is drawn by layout/cp_core.py from the kit's PCells: the UP master, the fixed part and the four trim legs in one PMOS common-centroid array of 4 rows by 20 units (8 units of master, 56 fixed, legs of 1, 2, 4 and 8), the DN master and sink in one NMOS array of 4 rows by 18 units, a full-height dummy at each end of every array, the cascodes beside the arrays and the steering pairs next to OUT and VX. The gate-line filters and the VX capacitor are in cp_gatefilter, which stays a schematic. In the clean-clone run the core had no DRC violation in the kit's KLayout deck, matched its schematic in LVS (24 devices and 22 ports), and covers 9392 um2 (88.0 by 106.7 um). Its extracted wiring adds 39 fF to SU and 19 fF to SD, against the 0.3 pF steering-node budget. The planted layout fault (the 1-unit trim leg's drain on the fixed part) was caught by LVS.
 
 ## Use
 
