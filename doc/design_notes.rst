@@ -98,7 +98,7 @@ The linearity bench spent 389 s of its 17 minutes, and 49,000 time points, on th
 Long pulses empty the dump node
 -------------------------------
 
-At offsets of 20 ns and more the leading source is on VCTRL for most of a period while the other still runs into VX, and the OTA can give only about 70 uA of the 400 uA that VX then lacks. VX runs towards a rail, the idle source and its steering node leave their operating point, and the charge per cycle falls short of the pump current times the offset. In the clean-clone sign-off run on the extracted core the shortfall was 6.0 % at +20 ns, 5.2 % at +-40 ns and 7.4 % at +55 ns at typical, and 15.9 % at -55 ns (17.8 % at fast), where REF comes only 6.1 ns before the next FB edge and VX has no time to return. The sign was right at every offset, so acquisition is slower but never reversed. The capture row therefore stands in signoff/pending. A larger OTA output current, or a clamp that holds the idle steering node near VCTRL, has not been tried yet.
+At offsets of 20 ns and more the leading source is on VCTRL for most of a period while the other still runs into VX, and the OTA can give only about 70 uA of the 400 uA that VX then lacks. VX runs towards a rail, the idle source and its steering node leave their operating point, and the charge per cycle falls short of the pump current times the offset. In the clean-clone sign-off run on the extracted core the shortfall was 6.0 % at +20 ns, 5.2 % at +-40 ns and 7.4 % at +55 ns at typical, and 15.9 % at -55 ns (17.8 % at fast), where REF comes only 6.1 ns before the next FB edge and VX has no time to return. At the slow corner the worst was 21.5 % at +55 ns. The sign was right at every offset, so acquisition is slower but never reversed. The capture row therefore stands in signoff/pending. A larger OTA output current, or a clamp that holds the idle steering node near VCTRL, has not been tried yet.
 
 PFD flip-flop state at the operating point
 ------------------------------------------
