@@ -56,19 +56,18 @@ let vctrl_step_mv = vctrl_peak * 1e3
 echo "vctrl_step_mv = $&vctrl_step_mv"
 
 * last sample after the step with vx more than 10 mV from vctrl
+* a run that ends unsettled prints no settle time, so that its row fails
 let index = vector(length(time))
 let outside = (abs(v(xdut.vx) - v(vctrl)) gt 0.01) * (time gt 2e-6)
 let last = vecmax(outside * (index + 1))
-if last = 0
-  let settle_us = 0
+if last = length(time)
+  echo "vx has not settled by the end of the run"
 else
-  if last = length(time)
-    echo "vx has not settled by the end of the run"
-    let settle_us = (time[length(time) - 1] - 2e-6) * 1e6
-  else
+  let settle_us = 0
+  if last gt 0
     let settle_us = (time[last] - 2e-6) * 1e6
   end
+  echo "settle_us = $&settle_us"
 end
-echo "settle_us = $&settle_us"
 .endc
 .end

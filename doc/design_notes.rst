@@ -141,3 +141,8 @@ Static control lines at low VDDL
 --------------------------------
 
 Each static line of the old cp_pfd switched by an NMOS with its gate at VDDL overpowering a 0.3/1 um PMOS cross pair. At the slow corner (ss, 3.0 V, -40 C) the three-high stack of EN stopped switching 12 mV below VDDL = 1.08 V, and the other lines between 50 and 100 mV below it. EN and ENB are now a CMOS gate on the full-swing RNG outputs, and each remaining pull-down is 2 um wide against a 0.3/2 um cross pair. The block bench lowers VDDL and the pins together to find the margin, which is now 244 mV at the slow corner.
+
+Power-up at the slow corner
+---------------------------
+
+In the clean-clone run on the extracted core, the step from RANGE 0 to 4 with the clocks running moved VCTRL by 1.49 V at the slow corner, and VX was still more than 10 mV from VCTRL when the run ended 10 us after the step. The same bench had settled in 0.15 us at slow on the schematic core with the first PFD. The bench then printed the run's end (10 us) as the settle time, which met the 100 us row although nothing had settled. A run that ends unsettled now prints no settle time, so its row fails, and the case stands in signoff/pending. Its cause has not been found yet.

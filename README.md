@@ -20,7 +20,7 @@ luff-pump is a trimmed charge pump and loop filter hard macro for the 1.571 GHz 
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` (`signoff run signoff/cplf.toml` and `signoff run signoff/cp_core.toml`). The whole-path rows simulate the extracted cp_core (Magic, capacitance only, with its parallel units merged back into one device each) and the schematics of the other blocks. Trim rows hold 20 fixed-seed mismatch samples at each process, and the other rows are nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistor and capacitor wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs).
+Every figure below comes from two clean-clone runs of `.ci/run` on the same circuits (`signoff run signoff/cplf.toml`, and `signoff run signoff/cp_core.toml` run on its own). The first was stopped once the capture row had failed, and the second had not finished its slow lock run and its faults when this page was written, so no verdict of a whole run is quoted here. The whole-path rows simulate the extracted cp_core (Magic, capacitance only, with its parallel units merged back into one device each) and the schematics of the other blocks. Trim rows hold 20 fixed-seed mismatch samples at each process, and the other rows are nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistor and capacitor wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs).
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -32,14 +32,14 @@ Every figure below comes from the clean-clone run of `.ci/run` (`signoff run sig
 | OTA loop phase margin, worst of 0.6, 1.5, 2.4 V (ota) | 55 deg min | 75.9 deg | 76.6 deg | 74.6 deg |
 | output current noise at 100 kHz, .noise estimate (noise) | 50 pA/rtHz | 22.9 | 21.4 | 23.8 |
 | VDD / VDDL current, locked (supply) | 1.4 mA / 50 uA | 1.00 mA / 4.0 uA | | |
-| lock time from 100 mV off lock (lock) | 15 us | 9.7 us | @LOCKSLOW@ | @LOCKFAST@ |
+| lock time from 100 mV off lock (lock) | 15 us | 9.7 us | not finished | 7.6 us |
 | start-up after the supply ramp (startup) | 100 us | 44.0 us | 49.5 us | 37.3 us |
 | IUP and IDN at RANGE 1, 4, 7 against 100 uA a code (range, own row) | 3 % | 0.76 % | 0.74 % | 0.83 % |
-| VX within 10 mV of VCTRL after RANGE 0 to 4 with clocks running (powerup, own row) | 100 us | 0.14 us | 0.15 us | 0.11 us |
-| VDD leakage at RANGE 0, clocks held (powerup, own row) | 1 uA | 0.14 uA | 0.12 uA | 0.19 uA |
+| VX within 10 mV of VCTRL after RANGE 0 to 4 with clocks running (powerup, own row) | 100 us | 0.14 us | not settled, VCTRL moved 1.49 V | 0.11 us |
+| VDD leakage at RANGE 0, clocks held (powerup, own row) | 1 uA | 0.14 uA | 0.06 uA | 0.19 uA |
 | drawn core alone, UP against DN over 0.6 to 2.4 V (core, cp_core.toml) | 3 % | 0.29 % | 0.67 % | 0.33 % |
 
-The capture row is open. Its sign is right at every offset, and the ±20 and ±40 ns points lie within 6.3 % at typ and fast, but at ±55 ns the dump node runs to a rail during the long pulse (doc/design_notes.rst). The powerup figures come from `signoff sim` runs of that bench on the schematic core, made while the bias repair was designed, because the clean-clone run had not reached them when this page was written. The net charge sits far inside the 15 fC design aim, with VX within 0.6 mV of VCTRL and UP within 0.8 uA of DN after trim at every corner. The power-down leakage row is judged with the clocks held low. With REF and FB running at RANGE 0 the PFD's level shifters still draw 18 to 22 uA from VDD, which is listed as open.
+The capture row is open. Its sign is right at every offset, and the ±20 and ±40 ns points lie within 6.3 % at typ and fast, but at ±55 ns the dump node runs to a rail during the long pulse (doc/design_notes.rst). The powerup row is open too. At the slow corner the step from RANGE 0 to 4 with the clocks running threw VCTRL by 1.49 V, and VX had not settled when the run ended (doc/design_notes.rst). The net charge sits far inside the 15 fC design aim, with VX within 0.6 mV of VCTRL and UP within 0.8 uA of DN after trim at every corner. The power-down leakage row is judged with the clocks held low. With REF and FB running at RANGE 0 the PFD's level shifters still draw 18 to 22 uA from VDD, which is listed as open.
 
 The range code now sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt). The trim step is 1/64 of the nominal current and code 8 gives the nominal UP current (doc/records/trim_codes.txt, recorded on the schematic before the bias repair, at 385 uA). doc/records/range7_slow.txt was recorded before the bias repair too, and holds the old 681 uA at RANGE 7.
 
