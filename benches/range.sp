@@ -1,6 +1,6 @@
 pump current against range code, up-only and dn-only, trim 8
 .include spice/cplf.spice
-.options method=gear reltol=1e-4
+.options method=gear maxord=1 reltol=1e-4
 
 * supplies and reference
 Vdd VDDS 0 {vdd}
@@ -40,7 +40,8 @@ Rsmu SMU VCTRL 10
 .control
 * each reading is the last 5 us of its segment, 80 us after the change, five gate-line
 * time constants at the slow corner. the mode latches in cp_pfd flip at every change, and
-* longer maximum steps stalled there
+* longer maximum steps stalled there. second-order gear still stalled at the change to
+* up-only at 105 c and 3.0 v, so the readings, which are dc levels, use first order
 save i(vsmu)
 tran 1u 510u 0 20n
 meas tran i_up_1 avg i(vsmu) from=80u to=85u
