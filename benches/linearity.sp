@@ -95,20 +95,24 @@ end
 echo "error_pct = $worst"
 
 * large offsets, whichever clock leads starts first so that the detector sees that offset and not its
-* complement; charge over four cycles between points 2 ns ahead of a leading edge, which no pulse spans
+* complement; charge over four cycles between points 2 ns ahead of a leading edge, which no pulse spans.
+* the tester holds vctrl again, because a pulse of most of a period drops up to 2 v across the filter
+* resistor and would take vctrl out of its range; the charge then also counts the tester's current
+alter rsmu = 10
 set worst = 0
 foreach off 20n -20n 40n -40n 55n -55n
   let ref_delay = 10n + ($off lt 0) * abs($off)
   let fb_delay = 10n + ($off gt 0) * abs($off)
   alter @vref[pulse] = [ 0 $high $&ref_delay 100p 100p 30.447n 61.095n ]
   alter @vfb[pulse] = [ 0 $high $&fb_delay 100p 100p 30.447n 61.095n ]
-  save @c.xdut.xlf.xc1.c1[i] @c.xdut.xlf.xc2.c1[i] @c.xload.c1[i]
+  save i(vsmu) @c.xdut.xlf.xc1.c1[i] @c.xdut.xlf.xc2.c1[i] @c.xload.c1[i]
   tran 20p 500n 0 500p
   let lead = $off gt 0
   meas tran q1 integ @c.xdut.xlf.xc1.c1[i] from=191.29n to=435.67n
   meas tran q2 integ @c.xdut.xlf.xc2.c1[i] from=191.29n to=435.67n
   meas tran q3 integ @c.xload.c1[i] from=191.29n to=435.67n
-  let q_cycle = (q1 + q2 + q3) / 4
+  meas tran q4 integ i(vsmu) from=191.29n to=435.67n
+  let q_cycle = (q1 + q2 + q3 + q4) / 4
   let q_cycle_pc = q_cycle * 1e12
   let expect = $off * (lead * $i_up + (1 - lead) * $i_dn)
   let error = 100 * abs((q_cycle - $q_zero - expect) / expect)

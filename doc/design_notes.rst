@@ -80,6 +80,8 @@ Range bench stalled at a test-mode change
 
 The range bench stopped with "timestep too small" shortly after a change of test mode, at the fast corner with a 200 ns maximum step (and at typical with 2 us), where the mode latches in cp_pfd flip. A 50 ns maximum step served the first PFD but stalled at typical with the edge-triggered one. The bench now runs with a 20 ns maximum step, about 3.5 minutes a corner.
 
+The crossed corners then showed the same stall at the change from DN-only to UP-only at 255 us, at ff and at sf, both at 105 C and 3.0 V. Splitting the change so that TM_DN fell 1 us before TM_UP rose stalled at the first of the two edges, and a 10 ns maximum step passed. The readings are DC levels, so the bench now uses first-order Gear integration with the 20 ns step. Both crossings then gave their currents (0.63 % and 0.71 % worst error), the readings at ff and 105 C, 3.0 V agreed with the 10 ns run to four digits, and the typical corner gave the same 0.76 % as before.
+
 Power-down supply current with the clocks running
 -------------------------------------------------
 
@@ -146,3 +148,17 @@ Power-up at the slow corner
 ---------------------------
 
 In the clean-clone run on the extracted core, the step from RANGE 0 to 4 with the clocks running moved VCTRL by 1.49 V at the slow corner, and VX was still more than 10 mV from VCTRL when the run ended 10 us after the step. The same bench had settled in 0.15 us at slow on the schematic core with the first PFD. The bench then printed the run's end (10 us) as the settle time, which met the 100 us row although nothing had settled. A run that ends unsettled now prints no settle time, so its row fails, and the case stands in signoff/pending. Its cause has not been found yet.
+
+Length of the sign-off run
+--------------------------
+
+The lock run at the slow corner sets the length of a whole sign-off run. It took 26 minutes (1576 s, with its trim) beside seven other runs on the 8-thread machine, against 12 and 13 minutes at typical and fast in the first clean-clone run. The rows of the locked limits come first in the run's queue, so this run starts only after the 60 trim runs, about 5 minutes in, and the planted fault runs after every row.
+
+Its cost is set by the 200 ps maximum step, which gives about 380 time points a reference cycle at about three Newton iterations each, on some 280 PSP devices. The cheaper settings that were tried all failed or saved little, each on the same slow-corner deck:
+
+* A 1 ns or 500 ps maximum step at reltol 1e-3 stalled with "timestep too small" at 1.6 us and at 17.8 us.
+* A 1 ns step at reltol 1e-4 ran through in 1337 s, 10 % less, but at 7.4 iterations a time point, and its lock figure moved by 0.6 us.
+* A VCO bench model built on the XSPICE square-wave oscillator, so that every FB edge is a breakpoint, stalled in its own buffer at 5.3 us and needed 490 time points a cycle against 380.
+* A looser abstol (1 nA) and vntol (10 uV) saved 6 % of the iterations over the first 4 us.
+
+The lock bench therefore keeps its settings. The range bench went from about 3.5 to about 2 minutes a corner with first-order integration (above), and the power-up bench was shortened (below). The whole run is still longer than the 30 minutes that CI aims at, which stands in signoff/pending.

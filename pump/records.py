@@ -3,7 +3,7 @@ import io
 import os
 import sys
 import tempfile
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -153,9 +153,22 @@ def command_bench(job):
         return job, ngspice.parse_figures(printed.getvalue()), ""
 
 
-def run_all(jobs):
+def run_all(jobs, show=None):
+    """Results in the order of the jobs; with show, each line is printed to stderr as its run ends."""
     with ProcessPoolExecutor(max_workers=JOBS) as pool:
-        return list(pool.map(command_bench, jobs))
+        futures = [pool.submit(command_bench, job) for job in jobs]
+        if show:
+            for future in as_completed(futures):
+                print(show(*future.result()), file=sys.stderr, flush=True)
+        return [future.result() for future in futures]
+
+
+def sample_line(job, figures, failure):
+    corner, seed, _, _ = job
+    if figures is None:
+        return f"{corner:6}  {seed:4d}  failed: {failure}"
+    return (f"{corner:6}  {seed:4d}  {figures['code']:4.0f}  {figures['signed_charge_fc']:+11.2f}"
+            f"  {figures['vx_minus_vctrl_mv']:+15.3f}  {figures['up_minus_dn_ua']:+12.3f}")
 
 
 def net_charge_samples(folder):
@@ -167,15 +180,10 @@ def net_charge_samples(folder):
         "corner  seed  code  charge (fC)  VX - VCTRL (mV)  UP - DN (uA)",
     ]
     worst = {}
-    for (corner, seed, _, _), figures, failure in run_all(jobs):
-        if figures is None:
-            lines.append(f"{corner:6}  {seed:4d}  failed: {failure}")
-            worst[corner] = float("inf")
-            continue
-        charge = figures["signed_charge_fc"]
-        lines.append(f"{corner:6}  {seed:4d}  {figures['code']:4.0f}  {charge:+11.2f}  {figures['vx_minus_vctrl_mv']:+15.3f}"
-                     f"  {figures['up_minus_dn_ua']:+12.3f}")
-        worst[corner] = max(worst.get(corner, 0.0), abs(charge))
+    for job, figures, failure in run_all(jobs, show=sample_line):
+        corner = job[0]
+        lines.append(sample_line(job, figures, failure))
+        worst[corner] = max(worst.get(corner, 0.0), float("inf") if figures is None else abs(figures["signed_charge_fc"]))
     lines.append("")
     lines += [f"worst |charge| at {corner}: {value:.2f} fC (specification limit 30 fC, design aim 15 fC)"
               for corner, value in worst.items()]
