@@ -3,8 +3,8 @@
 + VDD VDDL VSS
 
 * up and down halves
-Xup REF reset TM_UP up_driveb UP UPB VDD VDDL VSS cp_pfd_half
-Xdn FB reset TM_DN dn_driveb DN DNB VDD VDDL VSS cp_pfd_half
+Xup REF reset ENB TM_UP up_drive up_driveb UP UPB VDD VDDL VSS cp_pfd_half
+Xdn FB reset ENB TM_DN dn_drive dn_driveb DN DNB VDD VDDL VSS cp_pfd_half
 
 * dn lines loaded to match up
 * the up steering pair loads its lines with about 60 fF and the dn pair with 40 fF. the
@@ -13,12 +13,18 @@ Xcdn DN VSS cap_cmim w=3.6u l=3.6u $ 19.4 fF, the up to dn load difference
 Xcdnb DNB VSS cap_cmim w=3.6u l=3.6u $ as above
 
 * reset
-* a nor of the two shifter inputs, whose slow pull-up is the reset delay. taking it from the
-* heavily loaded shifter inputs keeps its switching off the flip-flops' set path
-Xmrp1 reset_mid up_driveb VDDL VDDL sg13_lv_pmos w=0.3u l=0.57u $ length sets the reset pulse
-Xmrp2 reset dn_driveb reset_mid VDDL sg13_lv_pmos w=0.3u l=0.57u $ as above
-Xmrn1 reset up_driveb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ ends the reset once either flip-flop has cleared
-Xmrn2 reset dn_driveb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as above
+* the delay sits in the slow fall of the nand's long stack, and the inverter after it gives both
+* clear devices one sharp edge, so their threshold mismatch does not turn into pulse width.
+* while EN is low the inverter's pull-down is cut and reset is held high, which keeps both
+* flip-flops cleared and the pulse shifters still
+Xmrp1 resetb up_drive VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u $ ends the reset once either flip-flop has cleared
+Xmrp2 resetb dn_drive VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u $ as above
+Xmrn1 resetb up_drive reset_mid VSS sg13_lv_nmos w=0.15u l=0.9u $ length sets the reset pulse, narrow so the stack loads both shifter inputs alike
+Xmrn2 reset_mid dn_drive VSS VSS sg13_lv_nmos w=0.15u l=0.9u $ as above
+Xmip reset resetb VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u $ sharp edge into both clear devices
+Xmin reset resetb reset_low VSS sg13_lv_nmos w=0.6u l=0.13u $ releases the reset
+Xmie reset_low EN VSS VSS sg13_hv_nmos w=1u l=0.45u $ full-swing gate, barely slows the release
+Xmih reset EN VDDL VDDL sg13_hv_pmos w=0.3u l=0.4u $ holds reset high while EN is low, static
 
 * static shifters
 Xr2 RANGE2 RNG2 rng2b VDD VDDL VSS cp_pfd_level
@@ -55,7 +61,7 @@ Xmdr1 DNOFF TM_DN VSS VSS sg13_hv_nmos w=2u l=0.45u $ gate at vddl, static
 Xmdr2 DNOFF VDDL TM_UP VSS sg13_hv_nmos w=2u l=0.45u $ on while tm_up is low
 .ends
 
-.subckt cp_pfd_half CLK RESET TEST DRIVEB OUT OUTB VDD VDDL VSS
+.subckt cp_pfd_half CLK RESET ENB TEST DRIVE DRIVEB OUT OUTB VDD VDDL VSS
 * flip-flop, d tied high
 * with both clocks low the latch has two stable states. the supply ramp leaves it cleared, and
 * every transient starts from that state rather than from whichever the operating point finds
@@ -63,11 +69,12 @@ Xmdr2 DNOFF VDDL TM_UP VSS sg13_hv_nmos w=2u l=0.45u $ on while tm_up is low
 
 * arm is precharged while the clock is low and cleared by the reset. the clock edge sets the
 * latch only while armed, and the latch holds through the clock's low phase until the reset
-Xmap1 arm_mid CLK VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u $ precharge has the whole low phase
+Xmae arm_top ENB VDDL VDDL sg13_hv_pmos w=1u l=0.4u $ cuts the precharge while the reset is held, so the hold draws no current
+Xmap1 arm_mid CLK arm_top VDDL sg13_lv_pmos w=0.5u l=0.13u $ precharge has the whole low phase
 Xmap2 arm Q arm_mid VDDL sg13_lv_pmos w=0.5u l=0.13u $ off once set, so the reset never fights the precharge
-Xman arm RESET VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ clears arm early in the reset pulse
+Xman arm RESET VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ clears arm early in the reset pulse, wide for matching
 Xmap3 arm QB VDDL VDDL sg13_lv_pmos w=0.15u l=0.5u $ weak, holds arm high while set
-Xmqp1 QB arm VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u $ clear, also holds qb high while the supply ramps
+Xmqp1 QB arm VDDL VDDL sg13_lv_pmos w=2.4u l=0.13u $ clear, wide so a clear against a high clock is nearly as fast as one after it, also holds qb high while the supply ramps
 Xmqp2 QB CLK qb_hold VDDL sg13_lv_pmos w=1.2u l=0.13u $ holds qb high when cleared, off before the set
 Xmqp3 qb_hold Q VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u $ as above
 Xmqn1 QB CLK qb_mid VSS sg13_lv_nmos w=1.6u l=0.13u $ clock edge sets, clock on top
@@ -81,8 +88,8 @@ Xmgp1 gate_mid TEST VDDL VDDL sg13_lv_pmos w=3u l=0.13u $ stacked, test on the s
 Xmgp2 DRIVEB Q gate_mid VDDL sg13_lv_pmos w=3u l=0.13u $ drives an 8u shifter input
 Xmgn1 DRIVEB Q VSS VSS sg13_lv_nmos w=1.8u l=0.13u $ as above
 Xmgn2 DRIVEB TEST VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ static
-Xmbp drive DRIVEB VDDL VDDL sg13_lv_pmos w=3.6u l=0.13u $ drives the other 8u shifter input
-Xmbn drive DRIVEB VSS VSS sg13_lv_nmos w=1.8u l=0.13u $ as above
+Xmbp DRIVE DRIVEB VDDL VDDL sg13_lv_pmos w=3.6u l=0.13u $ drives the other 8u shifter input
+Xmbn DRIVE DRIVEB VSS VSS sg13_lv_nmos w=1.8u l=0.13u $ as above
 
 * level shifter
 * each boost pulls its rising node up once the partner has fallen, and the output that
@@ -93,7 +100,7 @@ Xmla1 fall rise fall_boost VDD sg13_hv_pmos w=2.6u l=0.4u $ boost, its width set
 Xmla2 fall_boost OUTB VDD VDD sg13_hv_pmos w=2.6u l=0.4u $ boost cut-off, on the supply side so fall_boost rests at vdd
 Xmlb1 rise fall rise_boost VDD sg13_hv_pmos w=2.6u l=0.4u $ as xmla1
 Xmlb2 rise_boost OUT VDD VDD sg13_hv_pmos w=2.6u l=0.4u $ as xmla2
-Xmln1 fall drive VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4 $ vgs is only vddl, wide for speed and matching
+Xmln1 fall DRIVE VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4 $ vgs is only vddl, wide for speed and matching
 Xmln2 rise DRIVEB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4 $ as above
 
 * predrivers
