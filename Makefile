@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cplf.toml
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all trim lock test layout extract plot check range7 trimcodes netcharge-samples acquisition crossings clean
+.PHONY: all trim lock test layout extract plot check range7 trimcodes netcharge-samples acquisition crossings pfd clean
 
 all: trim lock
 
@@ -44,6 +44,9 @@ acquisition:
 
 crossings:
 	$(PYTHON) -m pump.records crossings
+
+pfd:
+	$(PYTHON) -m pump.records pfd
 
 clean:
 	rm -rf build spec

@@ -220,6 +220,69 @@ def plain_deck(job):
             return job, None, str(error).splitlines()[0]
 
 
+PFD_BENCH = deck.PROJECT / "benches" / "blocks" / "pfd.sp"
+PFD_SEEDS = 10
+PFD_FIGURES = ("width_up_ps", "width_dn_ps", "overlap_ps", "delay_up_ps", "delay_dn_ps", "delay_mismatch_ps", "skew_ps",
+               "skew_dn_ps", "offset_error_ps", "narrow_error_ps", "ivddl_ua", "ivdd_ua", "table_errors", "static_margin_mv",
+               "static_ivdd_na", "powerup_up", "powerup_dn", "powerup_upb", "powerup_dnb")
+
+
+def pfd_deck(job):
+    """One run of the cp_pfd block bench, the whole bench at a corner or its zero-offset part for a mismatch sample."""
+    corner, seed = job
+    with tempfile.TemporaryDirectory(prefix="records-pfd-") as folder:
+        header, _ = corner_header(corner, seed)
+        title, *rest = PFD_BENCH.read_text().splitlines()
+        body = "\n".join(line for line in rest
+                         if not line.startswith((".lib ", ".temp ", ".param vdd=", ".include ")))
+        if seed:
+            body = body[:body.index("* phase offsets")] + body[body.index(".endc"):]
+        path = Path(folder, "pfd.sp")
+        path.write_text(f"{title} at {corner}\n{header}.include {deck.PROJECT / 'spice' / 'cp_pfd.spice'}\n{body}\n")
+        ngspice.write_spiceinit(folder)
+        try:
+            return job, ngspice.parse_figures(ngspice.run_batch(path, folder, 3600)), ""
+        except ngspice.NgspiceError as error:
+            return job, None, str(error).splitlines()[0]
+
+
+def pfd_corners(folder):
+    jobs = [(corner, None) for corner in CORNERS] + [("typ", seed) for seed in range(1, PFD_SEEDS + 1)]
+    with ProcessPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(pfd_deck, jobs))
+
+    lines = [
+        "cp_pfd block bench (benches/blocks/pfd.sp) at the three corners, and UP minus DN width over mismatch at typ, schematic",
+        "written by python3 -m pump.records pfd (make pfd); the mismatch samples run the zero-offset part of the bench only",
+        "",
+        "figure              " + "  ".join(f"{corner:>10}" for corner in CORNERS),
+    ]
+    corners = {corner: (figures, failure) for (corner, seed), figures, failure in results if seed is None}
+    for corner, (figures, failure) in corners.items():
+        if figures is None:
+            lines.insert(3, f"{corner} failed: {failure}")
+    for name in PFD_FIGURES:
+        row = [f"{figures[name]:10.4g}" if figures and name in figures else f"{'-':>10}" for figures, _ in corners.values()]
+        lines.append(f"{name:20}" + "  ".join(row))
+
+    lines += ["", "seed  width_up_ps  width_dn_ps  up - dn (ps)  overlap_ps  delay_mismatch_ps"]
+    differences = []
+    for (corner, seed), figures, failure in results:
+        if seed is None:
+            continue
+        if figures is None:
+            lines.append(f"{seed:4d}  failed: {failure}")
+            continue
+        difference = figures["width_up_ps"] - figures["width_dn_ps"]
+        differences.append(difference)
+        lines.append(f"{seed:4d}  {figures['width_up_ps']:11.1f}  {figures['width_dn_ps']:11.1f}  {difference:+12.2f}"
+                     f"  {figures['overlap_ps']:10.1f}  {figures['delay_mismatch_ps']:17.2f}")
+    if len(differences) > 1:
+        lines += ["", f"UP minus DN width over {len(differences)} samples: mean {np.mean(differences):+.2f} ps, "
+                      f"sigma {np.std(differences, ddof=1):.2f} ps"]
+    return "\n".join(lines) + "\n"
+
+
 def crossings(folder):
     decks = [(corner, name) for corner in CROSSINGS for name in CROSSING_DECKS
              if (deck.PROJECT / "benches" / f"{name}.sp").is_file()]
@@ -252,6 +315,7 @@ RECORDS_BY_NAME = {
     "netcharge": ("netcharge_samples.txt", net_charge_samples),
     "acquisition": ("acquisition.txt", acquisition),
     "crossings": ("crossings.txt", crossings),
+    "pfd": ("pfd_corners.txt", pfd_corners),
 }
 
 
