@@ -18,7 +18,7 @@ Rfb FBS FB 50
 
 * control pins, range 0 stepped to 4, normal mode
 Vhi HI 0 {vddl}
-Vr2 R2S 0 PWL(0 0 2u 0 2.002u {vddl})
+Vr2 R2S 0 PWL(0 0 1u 0 1.002u {vddl})
 Rr2 R2S RANGE2 1k
 Rr1 0 RANGE1 1k
 Rr0 0 RANGE0 1k
@@ -31,17 +31,25 @@ Rtd 0 TM_DN 1k
 
 Xdut REF FB TM_UP TM_DN RANGE2 RANGE1 RANGE0 TRIM3 TRIM2 TRIM1 TRIM0 IREF VCTRL VDD VDDL 0 cplf
 Xload VCTRL 0 cap_cmim w=36.5u l=36.5u $ vco varactor
-.ic v(VCTRL)=1.5 v(xdut.xlf.lfz)=0 v(xdut.vx)=1.5
+
+* vctrl start
+* a switch holds vctrl at 1.5 V through the operating point and opens at 1 ns. an initial
+* condition is not enough, because where the operating point fails, as it did at the slow corner,
+* ngspice falls back on a transient operating point that drops every initial condition
+Vstart START 0 1.5
+Vhold HOLD 0 PWL(0 1 1n 1 2n 0)
+Shold START VCTRL HOLD 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 
 .control
-* the power-down reading is the last microsecond before the step at 2 us, and the run ends
-* 10 us after it. vx settles within a microsecond, and by then both gate lines ramp together
+* the power-down reading is the half microsecond before the step at 1 us, and the run ends
+* 3.5 us after it. vx settles within a microsecond, and by then both gate lines ramp together
 save i(vdd) i(vddl) v(vctrl) v(xdut.vx)
-tran 50p 12u 0 200p
+tran 1n 4.5u 0 1n
 rusage time traniter tranpoints
 meas tran ivdd_static find i(vdd) at=5n
-meas tran ivdd_off avg i(vdd) from=1u to=2u
-meas tran ivddl_off avg i(vddl) from=1u to=2u
+meas tran ivdd_off avg i(vdd) from=0.5u to=1u
+meas tran ivddl_off avg i(vddl) from=0.5u to=1u
 let ivdd_static_ua = -ivdd_static * 1e6
 let ivdd_off_ua = -ivdd_off * 1e6
 let ivddl_off_ua = -ivddl_off * 1e6
@@ -51,23 +59,29 @@ echo "ivddl_off_ua = $&ivddl_off_ua"
 
 * vctrl disturbance after the step
 let vctrl_error = abs(v(vctrl) - 1.5)
-meas tran vctrl_peak max vctrl_error from=2u to=12u
+meas tran vctrl_peak max vctrl_error from=1u to=4.5u
 let vctrl_step_mv = vctrl_peak * 1e3
 echo "vctrl_step_mv = $&vctrl_step_mv"
 
 * last sample after the step with vx more than 10 mV from vctrl
-* a run that ends unsettled prints no settle time, so that its row fails
+* a run that ends unsettled, or that did not start from vctrl at 1.5 V, prints no settle time,
+* so that its row fails
 let index = vector(length(time))
-let outside = (abs(v(xdut.vx) - v(vctrl)) gt 0.01) * (time gt 2e-6)
+let outside = (abs(v(xdut.vx) - v(vctrl)) gt 0.01) * (time gt 1e-6)
 let last = vecmax(outside * (index + 1))
-if last = length(time)
-  echo "vx has not settled by the end of the run"
+let start_error = abs(v(vctrl)[0] - 1.5)
+if start_error gt 0.01
+  echo "vctrl did not start at 1.5 V"
 else
-  let settle_us = 0
-  if last gt 0
-    let settle_us = (time[last] - 2e-6) * 1e6
+  if last = length(time)
+    echo "vx has not settled by the end of the run"
+  else
+    let settle_us = 0
+    if last gt 0
+      let settle_us = (time[last] - 1e-6) * 1e6
+    end
+    echo "settle_us = $&settle_us"
   end
-  echo "settle_us = $&settle_us"
 end
 .endc
 .end
