@@ -42,7 +42,7 @@ Rsmu SMU VCTRL 10
 * time constants at the slow corner. the mode latches in cp_pfd flip at every change, and
 * longer maximum steps stalled there
 save i(vsmu)
-tran 1u 510u 0 20n
+tran 1u 510u 0 10n
 meas tran i_up_1 avg i(vsmu) from=80u to=85u
 meas tran i_dn_1 avg i(vsmu) from=165u to=170u
 meas tran i_dn_4 avg i(vsmu) from=250u to=255u
