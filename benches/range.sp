@@ -43,7 +43,7 @@ Rsmu SMU VCTRL 10
 * longer maximum steps stalled there. second-order gear still stalled at the change to
 * up-only at 105 c and 3.0 v, so the readings, which are dc levels, use first order
 save i(vsmu)
-tran 1u 510u 0 20n
+tran 1u 510u 0 10n
 meas tran i_up_1 avg i(vsmu) from=80u to=85u
 meas tran i_dn_1 avg i(vsmu) from=165u to=170u
 meas tran i_dn_4 avg i(vsmu) from=250u to=255u
