@@ -78,14 +78,16 @@ The first set of PMOS clamps was gated straight from EN. The operating point at 
 Range bench stalled at a test-mode change
 -----------------------------------------
 
-The range bench stopped with "timestep too small" shortly after a change of test mode, at the fast corner with a 200 ns maximum step (and at typical with 2 us), where the mode latches in cp_pfd flip. A 50 ns maximum step served the first PFD but stalled at typical with the edge-triggered one. The bench now runs with a 20 ns maximum step, about 3.5 minutes a corner.
+The range bench stopped with "timestep too small" shortly after a change of test mode, at the fast corner with a 200 ns maximum step (and at typical with 2 us), where the mode latches in cp_pfd flip. A 50 ns maximum step served the first PFD but stalled at typical with the edge-triggered one, and 20 ns served until the NAND reset, which stalled at 425 us at typical (UP-only to DN-only at RANGE 7).
 
-The crossed corners then showed the same stall at the change from DN-only to UP-only at 255 us, at ff and at sf, both at 105 C and 3.0 V. Splitting the change so that TM_DN fell 1 us before TM_UP rose stalled at the first of the two edges, and a 10 ns maximum step passed. The readings are DC levels, so the bench now uses first-order Gear integration with the 20 ns step. Both crossings then gave their currents (0.63 % and 0.71 % worst error), the readings at ff and 105 C, 3.0 V agreed with the 10 ns run to four digits, and the typical corner gave the same 0.76 % as before.
+The crossed corners showed a second case, at the change from DN-only to UP-only at 255 us at ff and at sf, both at 105 C and 3.0 V. Splitting the change so that TM_DN fell 1 us before TM_UP rose stalled at the first of the two edges. Both a 10 ns maximum step and first-order Gear integration at 20 ns passed there, and gave the same currents to four digits. The readings are DC levels, so the bench now uses first-order integration and a 10 ns maximum step.
 
 Power-down supply current with the clocks running
 -------------------------------------------------
 
-With RANGE = 0 and REF and FB running, VDD draws 17.8 to 21.8 uA against the 1 uA row. A separate supply for cp_pfd at typical showed 19.5 uA of the 19.6 uA in its UP and DN level shifters, which switch on every reference edge whatever the range. The bias, core and OTA take 0.14 uA. The fix belongs to cp_pfd, whose pulse shifters must stay still while EN is low. The powerup_leakage row of signoff/cplf.toml therefore judges the leakage with the clocks held low (0.12 to 0.19 uA), the bench prints the current with the clocks running as ivdd_off_ua, and the gating of the PFD by EN stands open in signoff/pending.
+With RANGE = 0 and REF and FB running, VDD drew 17.8 to 21.8 uA against the 1 uA row. A separate supply for cp_pfd at typical showed 19.5 uA of the 19.6 uA in its UP and DN level shifters, which switched on every reference edge whatever the range.
+
+The pull-down of the reset inverter in cp_pfd now runs through a thick-oxide NMOS gated by EN, and a weak thick-oxide PMOS gated by EN holds the reset high while EN is low. Both flip-flops therefore stay cleared and the shifters are still. Each arm precharge runs through a thick-oxide PMOS gated by ENB, so the held reset draws no VDDL current. VDD now draws 0.138, 0.121 and 0.194 uA at typical, slow and fast with the clocks running, the same as with them held, and the step to RANGE 4 starts from the cleared state. The powerup_leakage row judges this figure.
 
 Whole-path runs on the extracted core
 -------------------------------------
@@ -100,7 +102,13 @@ The linearity bench spent 389 s of its 17 minutes, and 49,000 time points, on th
 Long pulses empty the dump node
 -------------------------------
 
-At offsets of 20 ns and more the leading source is on VCTRL for most of a period while the other still runs into VX, and the OTA can give only about 70 uA of the 400 uA that VX then lacks. VX runs towards a rail, the idle source and its steering node leave their operating point, and the charge per cycle falls short of the pump current times the offset. In the clean-clone sign-off run on the extracted core the shortfall was 6.0 % at +20 ns, 5.2 % at +-40 ns and 7.4 % at +55 ns at typical, and 15.9 % at -55 ns (17.8 % at fast), where REF comes only 6.1 ns before the next FB edge and VX has no time to return. At the slow corner the worst was 21.5 % at +55 ns. The sign was right at every offset, so acquisition is slower but never reversed. The capture row therefore stands in signoff/pending. A larger OTA output current, or a clamp that holds the idle steering node near VCTRL, has not been tried yet.
+At offsets of 20 ns and more the capture row fell short of the pump current times the offset, by 15.9 % at typical (-55 ns), 21.5 % at slow (+55 ns) and 17.8 % at fast in the clean-clone run on the extracted core. The sign was right at every offset. Two effects add up there.
+
+The first is in the bench. A pulse of most of a period drives 400 uA through the 5 kohm filter resistor, so VCTRL steps by up to 2 V and leaves the 0.6 to 2.4 V range within a few cycles (at -55 ns and typical it fell from 1.5 V to 0.17 V in the 500 ns run), and the pump then works outside its range. The large offsets are now read with the tester holding VCTRL at 1.5 V through its 10 ohm, as the pump currents are, and the charge counts the tester's current as well as the capacitors'. The small offsets of the phase_linearity row still run with VCTRL free.
+
+The second is the OTA. During the unequal part of a long pulse VX gains or loses the whole current of the idle source, of which the OTA gives about 70 uA, so VX runs towards a rail and the idle source leaves its operating point. With VCTRL held this leaves 4.1 % at typical (+20 ns), which the row allows.
+
+A two-stage OTA was tried for it, with the folded cascode driving a class-AB output through a floating control pair, Miller compensation with nulling resistors and a current switch that keeps the summing branch at 40 uA when the NMOS pair turns off. In block benches it held VX within 0.1 mV at +-700 uA DC and within 170 mV under 700 uA pulses at the slow corner, with a loop phase margin of 70 to 94 degrees on the extracted core, and with VCTRL held it brought the +-40 and +-55 ns errors at typical within 0.03 %. Its operating point at RANGE 0 did not converge at any corner, the result moved with unrelated sizes, and no fix was found, so it was not adopted.
 
 PFD flip-flop state at the operating point
 ------------------------------------------
@@ -132,7 +140,9 @@ At the fast corner a pulse that outlasted its own clock's high phase (offsets of
 PFD width mismatch from a slow reset edge
 -----------------------------------------
 
-The reset delay sits in a long-channel NOR that drives the arm nodes directly. Ten mismatch samples of the block bench at typical gave 26.5 ps sigma of UP width minus DN width with this reset, against 9.4 ps for the old cell with the same seeds, because the slow edge turns the threshold mismatch of the small devices in each clear path into timing. Splitting the groups showed that the flip-flops gave 19.5 ps of it. A reset delay in the long NMOS stack of a NAND, followed by an inverter that gives both arm nodes a sharp edge, brought the figure to 7.8 ps in the same bench. That version came after the clean-clone sign-off run and is not in this cut, so the width mismatch stands in signoff/pending.
+The reset delay sat in a long-channel NOR that drove the arm nodes directly. Ten mismatch samples of the block bench at typical gave 26.5 ps sigma of UP width minus DN width, against 9.4 ps for the old cell with the same seeds, because the slow edge turned the threshold mismatch of each clear path into timing.
+
+The reset is now a NAND of the two shifter inputs whose 0.15/0.9 um NMOS stack sets the delay, followed by an inverter that gives both clear devices one sharp edge. A 0.3/1.4 um stack first made DN 3.4 ps slower than UP, because the lower input of a stack is loaded more than the upper one, and the narrow stack keeps that difference under 1 ps. The arm clear device and the QB pull-up were doubled, so a clear against a high clock no longer lags one that comes after it. The same ten samples now give 6.81 ps sigma, every offset error of the block bench stays under 4.9 ps, and the full-current overlap is 0.370, 0.475 and 0.722 ns at fast, typical and slow (doc/records/pfd_corners.txt). Doubling every flip-flop device instead gave 6.37 ps but 10.3 ps of offset error, and was not kept.
 
 UP/UPB skew set by predriver thresholds
 ---------------------------------------
@@ -147,7 +157,11 @@ Each static line of the old cp_pfd switched by an NMOS with its gate at VDDL ove
 Power-up at the slow corner
 ---------------------------
 
-In the clean-clone run on the extracted core, the step from RANGE 0 to 4 with the clocks running moved VCTRL by 1.49 V at the slow corner, and VX was still more than 10 mV from VCTRL when the run ended 10 us after the step. The same bench had settled in 0.15 us at slow on the schematic core with the first PFD. The bench then printed the run's end (10 us) as the settle time, which met the 100 us row although nothing had settled. A run that ends unsettled now prints no settle time, so its row fails, and the case stands in signoff/pending. Its cause has not been found yet.
+In the clean-clone run on the extracted core, the step from RANGE 0 to 4 with the clocks running appeared to move VCTRL by 1.49 V at the slow corner, and VX did not settle. The PFD was not the cause. The bench set VCTRL and VX by initial conditions, and at the slow corner the operating point at RANGE 0 failed by every method, with the first PFD as well as the edge-triggered one. ngspice then fell back on a transient operating point, which drops every initial condition, so VCTRL and VX started at 8 mV. The 1.49 V was the distance from 1.5 V, and the OTA cannot follow VCTRL that far below its input range.
+
+The solve is fragile rather than missing a DC path. It converged with UP, UPB, DN and DNB held by sources, without the condition on VX, or with a 1 Tohm shunt on any group of nodes, and the version without the VX condition failed again after a small change to the PFD. A switch in the bench now holds VCTRL at 1.5 V through the operating point and opens at 1 ns, and the operating point converges at every corner. The bench prints no settle time unless VCTRL starts within 10 mV of 1.5 V. The step settles in 0.148 us at slow, 0.138 us at typical and 0.112 us at fast on the extracted core. The other whole-path benches start at RANGE 4, where their initial conditions hold.
+
+The first version of the bench printed the run's end as the settle time of an unsettled run, which met the 100 us row although nothing had settled. A run that ends unsettled prints no settle time, so its row fails.
 
 Length of the sign-off run
 --------------------------
@@ -161,4 +175,14 @@ Its cost is set by the 200 ps maximum step, which gives about 380 time points a 
 * A VCO bench model built on the XSPICE square-wave oscillator, so that every FB edge is a breakpoint, stalled in its own buffer at 5.3 us and needed 490 time points a cycle against 380.
 * A looser abstol (1 nA) and vntol (10 uV) saved 6 % of the iterations over the first 4 us.
 
-The lock bench therefore keeps its settings. The range bench went from about 3.5 to about 2 minutes a corner with first-order integration (above), and the power-up bench was shortened (below). The whole run is still longer than the 30 minutes that CI aims at, which stands in signoff/pending.
+The lock bench therefore keeps its settings. The power-up bench was shortened from 13 to 21 minutes a corner to 1 to 2 minutes (below). The whole run is still longer than the 30 minutes that CI aims at, which stands in signoff/pending.
+
+Power-up bench run time
+-----------------------
+
+The power-up bench ran to 12 us with a 200 ps maximum step and took 13 to 21 minutes a corner. RANGE now steps at 1 us, the run ends at 4.5 us and the maximum step is 1 ns, with no stall at any corner. A run takes 65 s at typical, 130 s at slow and 81 s at fast. The power-down current is the mean over the half microsecond before the step, eight reference periods.
+
+Start-up bench below the VCTRL range
+------------------------------------
+
+At sf, -40 C, 3.0 V the start-up bench never brought VX within 10 mV of VCTRL in its 150 us, although the supply current settled at 45.1 us. The bench set VCTRL to 1.5 V by an initial condition with VDD at 0 V, so the filter discharged through the PMOS drain junctions and the run began with VCTRL near 60 mV, below the pump's range. The OTA could not pull VX below 0.18 V there, while UP and DN differed by only 0.5 uA. The tester force on VCTRL now ramps to 1.5 V with the supplies through 10 ohm. At the same crossing the run then settled in 45.1 us with VX inside 10 mV of VCTRL throughout (schematic, trim code 8).
