@@ -98,7 +98,7 @@ The first whole-path circuits were read again as a designer would, with two shor
      - The PFD cell was a clock-gated latch. QB was a NAND of CLK and arm, so Q fell with CLK although no reset had come. With REF leading FB by 40 ns the detector gave -8.0 pC per cycle where a phase-frequency detector gives +15.4 pC, so it was linear over half a period only, reversed its sign beyond, and had no frequency memory.
      - major
      - True edge-triggered flip-flops with D high and an asynchronous clear. The reset delay, the test-mode gating and the shifters are kept, and the cell went from 162 to 118 transistors.
-     - capture row of signoff/cplf.toml (charge per cycle at +-20, +-40 and +-55 ns with its sign); acquisition from 0.6 V and 2.4 V with the first FB edge 0.75 period late (make acquisition, not run yet); benches/blocks/pfd.sp with offsets to +-55 ns and a 2 ns FB pulse
+     - capture row of signoff/cplf.toml (charge per cycle at +-20, +-40 and +-55 ns with its sign, VCTRL held by the tester); acquisition from 0.6 V and 2.4 V with the first FB edge 0.75 period late (make acquisition, doc/records/acquisition.txt); benches/blocks/pfd.sp with offsets to +-55 ns and a 2 ns FB pulse
    * - DR-13
      - The coded reference legs of cp_bias ran at a drain voltage that moved with the code (0.195 V at code 1, in triode, to 0.431 V at code 7) against 0.849 V on the reference diode. The pump gave 90.9 uA at code 1, 385 uA at code 4 and 682 uA at code 7.
      - moderate
@@ -107,13 +107,13 @@ The first whole-path circuits were read again as a designer would, with two shor
    * - DR-14
      - At RANGE = 0 the nodes VX, ASUM, BSUM, PDG, PDC, POC, VBO and the OTA's inner nodes were held only by off devices, and no operating point converged. The control logic resets to RANGE = 0, so every power-up is a step from 0 to 4 with REF running.
      - moderate
-     - Every node of cp_bias and cp_ota has a defined level when EN is low, and the OTA output is tied to its input so that VX stays at VCTRL.
-     - powerup rows of signoff/cplf.toml (RANGE 0 with the clocks running, then a step to 4: settle time and power-down VDD current), every corner
+     - Every node of cp_bias and cp_ota has a defined level when EN is low, and the OTA output is tied to its input so that VX stays at VCTRL. The PFD is held in reset while EN is low, so its shifters stay still and the step to RANGE 4 starts from the cleared state.
+     - powerup rows of signoff/cplf.toml (RANGE 0 with the clocks running, then a step to 4: settle time and VDD current at RANGE 0), every corner
    * - DR-15
      - The PFD's UP/DN delay mismatch was 6.4 ps sigma in a 10-seed run, against 10 ps of skew in the net-charge budget, and netcharge runs nominal only.
      - risks net_charge
-     - None in the circuit. The figure over mismatch samples decides.
-     - make netcharge-samples (20 samples at typ and slow), not run yet. A ten-sample block-bench run of the new PFD gave 26.5 ps sigma of UP width minus DN width, which stands open in signoff/pending
+     - The edge-triggered PFD first gave 26.5 ps sigma of UP width minus DN width in ten block-bench samples, because its slow reset edge turned threshold mismatch into timing. Its reset delay now sits in a NAND stack followed by an inverter that gives both clear devices a sharp edge, which gives 6.81 ps.
+     - make netcharge-samples (20 samples at typ and slow, doc/records/netcharge_samples.txt); make pfd (doc/records/pfd_corners.txt)
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges that no locked corner holds (``make crossings``, doc/records/crossings.txt, schematic): ff at 105 C with 3.0 V and 1.08 V, ss at 105 C with 3.6 V and 1.32 V, sf and fs at -40 C and 105 C with 3.0 V and 1.08 V, and the passives against the transistors (ff with res and cap wcs, ss with bcs). The PFD block bench ran at the same crossings while it was designed. The OTA margin (74.4 degrees at worst), the noise (23.8 pA/rtHz at worst), the trim and the range current (0.84 % at worst) held everywhere they were read. Two cases failed and stand in signoff/pending:
 

@@ -64,7 +64,7 @@ def corner_deck(folder, name, **fields):
     return write_deck(folder, name, text)
 
 
-def run_deck(path, folder):
+def run_deck(path, folder, timeout=TRAN_TIMEOUT):
     """Runs a deck, and again with another integration setting where ngspice stalls."""
     # the kit's PSP models have no iterate limiting, so a latch flip can stall ngspice at one
     # time point; another integration setting steps past it
@@ -77,7 +77,7 @@ def run_deck(path, folder):
             deck_path = path.with_name(f"{path.stem}_{setting.replace('=', '')}.sp")
             deck_path.write_text(text.replace("\n.control\n", f"\n.options {setting}\n.control\n", 1))
         try:
-            return ngspice.run_batch(deck_path, folder, TRAN_TIMEOUT)
+            return ngspice.run_batch(deck_path, folder, timeout)
         except ngspice.NgspiceError as error:
             if not ngspice.stalled(error) or setting == trim.INTEGRATION_FALLBACKS[-1]:
                 raise
@@ -153,7 +153,8 @@ def run_lock(folder, start=LOCK_START, fb_first=LOCK_FB_FIRST, stop=LOCK_STOP):
     edges = Path(folder, "lock_edges.txt")
     path = corner_deck(folder, "lock", EDGES=edges, VSTART=start, FB_FIRST=f"{fb_first:.6e}", TSTOP=f"{stop:.6e}",
                        **pin_levels(code, 0, 0))
-    run_deck(path, folder)
+    # a longer run, as in the acquisition record, gets a time-out in proportion
+    run_deck(path, folder, TRAN_TIMEOUT * max(1.0, stop / LOCK_STOP))
 
     trace = measure.read_columns(edges, ["v(ref)", "v(fb)", "v(vctrl)"])
     threshold = float(deck.signoff_variable("VDDL")) / 2

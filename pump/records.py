@@ -211,6 +211,14 @@ def acquisition(folder):
     return "\n".join(lines) + "\n"
 
 
+def batch_result(job, path, folder):
+    ngspice.write_spiceinit(folder)
+    try:
+        return job, ngspice.parse_figures(ngspice.run_batch(path, folder, 3600)), ""
+    except ngspice.NgspiceError as error:
+        return job, None, str(error).splitlines()[0]
+
+
 def plain_deck(job):
     """One run of a plain deck of benches/ at a corner of its own, the blocks as schematics."""
     corner, name = job
@@ -221,11 +229,7 @@ def plain_deck(job):
         body = body.replace(".include benches/", f".include {deck.PROJECT}/benches/")
         path = Path(folder, f"{name}.sp")
         path.write_text(f"{title} at {corner}\n{header}.include {blocks_file(folder)}\n{body}\n")
-        ngspice.write_spiceinit(folder)
-        try:
-            return job, ngspice.parse_figures(ngspice.run_batch(path, folder, 3600)), ""
-        except ngspice.NgspiceError as error:
-            return job, None, str(error).splitlines()[0]
+        return batch_result(job, path, folder)
 
 
 PFD_BENCH = deck.PROJECT / "benches" / "blocks" / "pfd.sp"
@@ -247,11 +251,7 @@ def pfd_deck(job):
             body = body[:body.index("* phase offsets")] + body[body.index(".endc"):]
         path = Path(folder, "pfd.sp")
         path.write_text(f"{title} at {corner}\n{header}.include {deck.PROJECT / 'spice' / 'cp_pfd.spice'}\n{body}\n")
-        ngspice.write_spiceinit(folder)
-        try:
-            return job, ngspice.parse_figures(ngspice.run_batch(path, folder, 3600)), ""
-        except ngspice.NgspiceError as error:
-            return job, None, str(error).splitlines()[0]
+        return batch_result(job, path, folder)
 
 
 def pfd_corners(folder):
