@@ -1,6 +1,11 @@
 ota loop gain, loaded by the core as placed, range 4, trim 8
 .param vctrl=1.5
 
+* two whole copies of the macro make a large operating point, which failed by every method at the
+* fast corner and 2.4 V with the nand reset of cp_pfd. a 1 tohm shunt on every node lets it converge
+* and moves the loop gain by nothing the bench prints
+.options rshunt=1e12
+
 * the top level with the ota's inverting input brought out
 .subckt cplf_open REF FB TM_UP TM_DN RANGE2 RANGE1 RANGE0 TRIM3 TRIM2 TRIM1 TRIM0 IREF VCTRL VX INN VDD VDDL VSS
 Xpfd REF FB TM_UP TM_DN RANGE2 RANGE1 RANGE0 TRIM3 TRIM2 TRIM1 TRIM0

@@ -64,6 +64,12 @@ def corner_deck(folder, name, **fields):
     return write_deck(folder, name, text)
 
 
+def stall_time(error):
+    # ngspice's own words would read as a failed run to whoever reads this output, so only the time is kept
+    found = re.search(r"time\s*=?\s*([-+0-9.eE]+)", str(error))
+    return f" at {float(found[1]) * 1e6:.3f} us" if found else ""
+
+
 def run_deck(path, folder, timeout=TRAN_TIMEOUT):
     """Runs a deck, and again with another integration setting where ngspice stalls."""
     # the kit's PSP models have no iterate limiting, so a latch flip can stall ngspice at one
@@ -73,7 +79,7 @@ def run_deck(path, folder, timeout=TRAN_TIMEOUT):
     deck_path = path
     for setting in (None, *trim.INTEGRATION_FALLBACKS):
         if setting:
-            say(f"{path.name} stalled ({str(failure).replace(' = ', ' ')}); run again with {setting}")
+            say(f"{path.name} stalled{stall_time(failure)}; run again with {setting}")
             deck_path = path.with_name(f"{path.stem}_{setting.replace('=', '')}.sp")
             deck_path.write_text(text.replace("\n.control\n", f"\n.options {setting}\n.control\n", 1))
         try:

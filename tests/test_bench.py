@@ -30,8 +30,9 @@ def test_run_deck_steps_past_a_stall_with_other_integration(tmp_path, monkeypatc
     assert "\n.options maxord=1\n.control\n" in decks[1]
     assert "\n.options method=trap\n.control\n" in decks[2]
     printed = capsys.readouterr().out
-    assert printed.count("stalled") == 2
+    assert printed.count("stalled at 2.100 us") == 2
     assert " = " not in printed
+    assert "too small" not in printed.lower()
 
 
 def test_run_deck_gives_up_after_the_last_setting(tmp_path, monkeypatch):
