@@ -3,7 +3,7 @@ ota loop gain, loaded by the core as placed, range 4, trim 8
 
 * two whole copies of the macro make a large operating point, which failed by every method at the
 * fast corner and 2.4 V with the nand reset of cp_pfd. a 1 tohm shunt on every node lets it converge
-* and moves the loop gain by nothing the bench prints
+* and, at typical, moves the printed offset by 2 uv and the loop figures not at all
 .options rshunt=1e12
 
 * the top level with the ota's inverting input brought out

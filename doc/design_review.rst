@@ -113,9 +113,10 @@ The first whole-path circuits were read again as a designer would, with two shor
      - The PFD's UP/DN delay mismatch was 6.4 ps sigma in a 10-seed run, against 10 ps of skew in the net-charge budget, and netcharge runs nominal only.
      - risks net_charge
      - The edge-triggered PFD first gave 26.5 ps sigma of UP width minus DN width in ten block-bench samples, because its slow reset edge turned threshold mismatch into timing. Its reset delay now sits in a NAND stack followed by an inverter that gives both clear devices a sharp edge, which gives 6.81 ps.
-     - make netcharge-samples (20 samples at typ and slow, doc/records/netcharge_samples.txt); make pfd (doc/records/pfd_corners.txt)
+     - make pfd (doc/records/pfd_corners.txt); make netcharge-samples (20 samples at typ and slow), not completed: the slow sample with seed 3 found no operating point (doc/design_notes.rst), listed in signoff/pending
 
-Each block's shortest bench was also run once at the crossings of the specification's ranges that no locked corner holds (``make crossings``, doc/records/crossings.txt, schematic): ff at 105 C with 3.0 V and 1.08 V, ss at 105 C with 3.6 V and 1.32 V, sf and fs at -40 C and 105 C with 3.0 V and 1.08 V, and the passives against the transistors (ff with res and cap wcs, ss with bcs). The PFD block bench ran at the same crossings while it was designed. The OTA margin (74.4 degrees at worst), the noise (23.8 pA/rtHz at worst), the trim and the range current (0.84 % at worst) held everywhere they were read. Two cases failed and stand in signoff/pending:
+Each block's shortest bench was also run at the crossings of the specification's ranges that no locked corner holds (``make crossings``, doc/records/crossings.txt, schematic): ff at 105 C with 3.0 V and 1.08 V, ss at 105 C with 3.6 V and 1.32 V, sf and fs at -40 C and 105 C with 3.0 V and 1.08 V, and the passives against the transistors (ff with res and cap wcs, ss with bcs). The PFD block bench ran at the same crossings while it was designed.
 
-* At sf, -40 C, 3.0 V the start-up bench never brought VX within 10 mV of VCTRL in its 150 us, although the supply current settled at 45.1 us. Not mended yet.
-* The range bench stalled with "timestep too small" at a test-mode change at ff, 105 C, 3.0 V and at sf, 105 C, 3.0 V, so the range current was not read there.
+The first run found two failures, both in the benches rather than the circuits. At sf, -40 C, 3.0 V the start-up bench never brought VX within 10 mV of VCTRL, because VCTRL had discharged to about 60 mV through the PMOS drain junctions while VDD was at 0 V. The tester force on VCTRL now ramps with the supplies, and that crossing settles in 45.1 us. The range bench stalled with "timestep too small" at a test-mode change at ff and sf, 105 C, 3.0 V. It now integrates with first-order Gear, and reads 0.63 % and 0.71 % there.
+
+A run on the NAND-reset PFD with both bench repairs lost only the OTA reading at ff, 105 C, 3.0 V, whose operating point failed as at the fast corner (doc/design_notes.rst). The run after the OTA bench got its shunt failed nowhere. The OTA margin was 74.4 degrees at worst, the noise 23.8 pA/rtHz, the trim residual 0.16 %, the range current 0.84 % and the start-up 48.7 us. The PFD block bench gives 12.2 ps of UP/UPB skew at sf, 105 C, 3.0 V (12.05 ps with the NOR reset), against 10 ps of skew in the net-charge budget, which stands open in signoff/pending.
