@@ -43,7 +43,7 @@ The net charge sits far inside the 15 fC design aim at every corner. The lock ru
 
 The range code sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt). The trim step is 6.24 uA, 1.56 % of the nominal current, with a DNL under 0.001 LSB, and code 8 gives the DN current within 0.15 % (doc/records/trim_codes.txt, schematic, typ). At RANGE 7 and the slow corner the current stays within 1 % of its value at 1.5 V from 0.59 to 2.06 V (doc/records/range7_slow.txt). The PFD's block figures at each corner and its UP minus DN width over ten mismatch samples (6.81 ps sigma) are in doc/records/pfd_corners.txt.
 
-A whole `signoff run` on signoff/cplf.toml takes longer than the 30 minutes that CI aims at, because of the slow-corner lock run. This stands in signoff/pending, and doc/design_notes.rst lists what was tried.
+A whole `signoff run` on signoff/cplf.toml takes longer than the 30 minutes that CI aims at (52 minutes in the run above, with record runs beside it at low priority), because of the lock runs at the slow corner and, when it stalls and is run again, at the fast corner. This stands in signoff/pending, and doc/design_notes.rst lists what was tried.
 
 The whole path acquires lock from either end of the VCTRL range with the first FB edge 0.75 of a period late: from 0.6 V and 2.4 V in 13.9 and 12.5 us at typ, and from 0.6 V in 28.6 us at slow (doc/records/acquisition.txt, schematic). The slow run from 2.4 V timed out while a sign-off run shared the machine. The crossings of the specification's ranges that no locked corner holds pass every bench that was run there (doc/records/crossings.txt). The net charge over 20 mismatch samples at typ and slow (`make netcharge-samples`) has not been completed, because one slow sample found no operating point, and stands in signoff/pending.
 
