@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cplf.toml
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all trim lock test layout extract plot check range7 trimcodes netcharge-samples acquisition crossings pfd clean
+.PHONY: all trim lock test layout extract plot check range7 rangecodes trimcodes netcharge-samples acquisition crossings pfd clean
 
 all: trim lock
 
@@ -32,6 +32,9 @@ check: test extract
 
 range7:
 	$(PYTHON) -m pump.records range7
+
+rangecodes:
+	$(PYTHON) -m pump.records rangecodes
 
 trimcodes:
 	$(PYTHON) -m pump.records trimcodes

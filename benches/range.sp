@@ -1,6 +1,5 @@
 pump current against range code, up-only and dn-only, trim 8
 .include spice/cplf.spice
-.options method=gear maxord=1 reltol=1e-4
 
 * supplies and reference
 Vdd VDDS 0 {vdd}
@@ -13,13 +12,12 @@ Iref 0 IREF 50u
 Rref 0 REF 50
 Rfb 0 FB 50
 
-* codes 1, 4 and 7 in 85 us segments, up-only and dn-only in turn
-* segment order: 1 up, 1 dn, 4 dn, 4 up, 7 up, 7 dn
-Vr0 R0S 0 PWL(0 {vddl} 170u {vddl} 170.002u 0 340u 0 340.002u {vddl})
-Vr1 R1S 0 PWL(0 0 340u 0 340.002u {vddl})
-Vr2 R2S 0 PWL(0 0 170u 0 170.002u {vddl})
-Vtu TMUS 0 PWL(0 {vddl} 85u {vddl} 85.002u 0 255u 0 255.002u {vddl} 425u {vddl} 425.002u 0)
-Vtd TMDS 0 PWL(0 0 85u 0 85.002u {vddl} 255u {vddl} 255.002u 0 425u 0 425.002u {vddl})
+* range and mode pins follow HI through unity or zero gain, set for each reading below
+Er0 R0S 0 HI 0 1
+Er1 R1S 0 HI 0 0
+Er2 R2S 0 HI 0 0
+Etu TMUS 0 HI 0 1
+Etd TMDS 0 HI 0 0
 Vhi HI 0 {vddl}
 Rr2 R2S RANGE2 1k
 Rr1 R1S RANGE1 1k
@@ -38,25 +36,46 @@ Vsmu SMU 0 1.5
 Rsmu SMU VCTRL 10
 
 .control
-* each reading is the last 5 us of its segment, 80 us after the change, five gate-line
-* time constants at the slow corner. the mode latches in cp_pfd flip at every change, and
-* longer maximum steps stalled there. second-order gear still stalled at the change to
-* up-only at 105 c and 3.0 v, so the readings, which are dc levels, use first order
-save i(vsmu)
-tran 1u 510u 0 10n
-meas tran i_up_1 avg i(vsmu) from=80u to=85u
-meas tran i_dn_1 avg i(vsmu) from=165u to=170u
-meas tran i_dn_4 avg i(vsmu) from=250u to=255u
-meas tran i_up_4 avg i(vsmu) from=335u to=340u
-meas tran i_up_7 avg i(vsmu) from=420u to=425u
-meas tran i_dn_7 avg i(vsmu) from=505u to=510u
+* each reading is an operating point, the dc level that the pump settles to; the gate-line
+* filters set only how long that takes. the flip-flops of cp_pfd start cleared (their .ic),
+* and the test modes hold the pump switches on or off, so each reading has one state.
+* a transient of 85 us a reading took 3 to 6 minutes a corner and stalled at 105 c, 3.0 v.
+* each op makes a plot of its own, so the readings are kept as variables
+op
+let reading = i(vsmu)
+set i_up_1 = $&reading
+alter etu gain = 0
+alter etd gain = 1
+op
+let reading = i(vsmu)
+set i_dn_1 = $&reading
+alter er0 gain = 0
+alter er2 gain = 1
+op
+let reading = i(vsmu)
+set i_dn_4 = $&reading
+alter etu gain = 1
+alter etd gain = 0
+op
+let reading = i(vsmu)
+set i_up_4 = $&reading
+alter er0 gain = 1
+alter er1 gain = 1
+op
+let reading = i(vsmu)
+set i_up_7 = $&reading
+alter etu gain = 0
+alter etd gain = 1
+op
+let reading = i(vsmu)
+set i_dn_7 = $&reading
 
-let iup_1_ua = abs(i_up_1) * 1e6
-let idn_1_ua = abs(i_dn_1) * 1e6
-let iup_4_ua = abs(i_up_4) * 1e6
-let idn_4_ua = abs(i_dn_4) * 1e6
-let iup_7_ua = abs(i_up_7) * 1e6
-let idn_7_ua = abs(i_dn_7) * 1e6
+let iup_1_ua = abs($i_up_1) * 1e6
+let idn_1_ua = abs($i_dn_1) * 1e6
+let iup_4_ua = abs($i_up_4) * 1e6
+let idn_4_ua = abs($i_dn_4) * 1e6
+let iup_7_ua = abs($i_up_7) * 1e6
+let idn_7_ua = abs($i_dn_7) * 1e6
 echo "iup_1_ua = $&iup_1_ua"
 echo "idn_1_ua = $&idn_1_ua"
 echo "iup_4_ua = $&iup_4_ua"

@@ -82,6 +82,8 @@ The range bench stopped with "timestep too small" shortly after a change of test
 
 The crossed corners showed a second case, at the change from DN-only to UP-only at 255 us at ff and at sf, both at 105 C and 3.0 V. Splitting the change so that TM_DN fell 1 us before TM_UP rose stalled at the first of the two edges. Both a 10 ns maximum step and first-order Gear integration at 20 ns passed there, and gave the same currents to four digits. The readings are DC levels, so the bench now uses first-order integration and a 10 ns maximum step.
 
+That transient of 510 us took 3 to 6 minutes a corner, and it is the bench that the planted circuit fault runs, after every other row. Each reading is now an operating point: the test modes hold the pump switches on or off whatever state the flip-flops of cp_pfd are in, and the gate-line filters set only how long the current takes to settle, not where it settles. The six operating points take 13 s a corner. At the three corners on the extracted core they gave the transient's error figure within 0.003 % (0.761, 0.736 and 0.832 % against 0.762, 0.739 and 0.833 %), and no reading moved by more than 0.15 % (DN at code 4 at the slow corner; ``signoff sim`` range at each corner).
+
 Power-down supply current with the clocks running
 -------------------------------------------------
 

@@ -23,6 +23,15 @@ LOCK_START = 1.4
 # the model's inverters delay FB by about 0.9 ns, so this puts the first REF and FB edges within 1 ns
 LOCK_FB_FIRST = 9.2e-9
 LOCK_TOLERANCE = 100e-12
+# the run ends once every offset has stayed within half the tolerance for 1.5 us, 25 reference periods
+# and about half the slowest decay time of the loop seen (3.3 us at the slow corner): an offset that
+# has fallen to half the tolerance and stayed there that long does not reach the tolerance again
+# (an oscillation that did would need a period of some 9 us). The test is made every quarter
+# microsecond from 4 us on
+LOCK_HOLD_BAND = LOCK_TOLERANCE / 2
+LOCK_HOLD = 1.5e-6
+LOCK_FIRST_CHECK = 4e-6
+LOCK_CHECK = 0.25e-6
 RAMP = 10e-6
 STARTUP_BAND_CURRENT = 0.02
 STARTUP_BAND_VX = 10e-3
@@ -70,24 +79,37 @@ def stall_time(error):
     return f" at {float(found[1]) * 1e6:.3f} us" if found else ""
 
 
-def run_deck(path, folder, timeout=TRAN_TIMEOUT):
-    """Runs a deck, and again with another integration setting where ngspice stalls."""
+def tighter_reltol(text):
+    """Half the deck's own reltol (ngspice's default is 1e-3), the cheapest setting that steps elsewhere."""
+    found = re.findall(r"^\.options\b.*\breltol=(\S+)", text, flags=re.MULTILINE | re.IGNORECASE)
+    return f"reltol={float(found[-1]) / 2 if found else 0.5e-3:.3g}"
+
+
+def with_fallbacks(path, attempt):
+    """attempt(deck path), and again on a copy with another integration setting where ngspice stalls."""
     # the kit's PSP models have no iterate limiting, so a latch flip can stall ngspice at one
-    # time point; another integration setting steps past it
+    # time point; another integration setting steps past it. A tighter reltol takes other time
+    # points at about 1.3 times the cost and is tried first; first-order gear costs about four times
     path = Path(path)
     text = path.read_text()
     deck_path = path
-    for setting in (None, *trim.INTEGRATION_FALLBACKS):
+    fallbacks = (tighter_reltol(text), *trim.INTEGRATION_FALLBACKS)
+    for setting in (None, *fallbacks):
         if setting:
             say(f"{path.name} stalled{stall_time(failure)}; run again with {setting}")
             deck_path = path.with_name(f"{path.stem}_{setting.replace('=', '')}.sp")
             deck_path.write_text(text.replace("\n.control\n", f"\n.options {setting}\n.control\n", 1))
         try:
-            return ngspice.run_batch(deck_path, folder, timeout)
+            return attempt(deck_path)
         except ngspice.NgspiceError as error:
-            if not ngspice.stalled(error) or setting == trim.INTEGRATION_FALLBACKS[-1]:
+            if not ngspice.stalled(error) or setting == fallbacks[-1]:
                 raise
             failure = error
+
+
+def run_deck(path, folder, timeout=TRAN_TIMEOUT):
+    """Runs a deck in batch, and again with another integration setting where ngspice stalls."""
+    return with_fallbacks(path, lambda deck_path: ngspice.run_batch(deck_path, folder, timeout))
 
 
 def say(line):
@@ -154,22 +176,50 @@ def run_netcharge(folder):
     say(f"code = {code}")
 
 
-def run_lock(folder, start=LOCK_START, fb_first=LOCK_FB_FIRST, stop=LOCK_STOP):
-    code = trim_die(folder).code
-    edges = Path(folder, "lock_edges.txt")
-    path = corner_deck(folder, "lock", EDGES=edges, VSTART=start, FB_FIRST=f"{fb_first:.6e}", TSTOP=f"{stop:.6e}",
-                       **pin_levels(code, 0, 0))
-    # a longer run, as in the acquisition record, gets a time-out in proportion
-    run_deck(path, folder, TRAN_TIMEOUT * max(1.0, stop / LOCK_STOP))
-
-    trace = measure.read_columns(edges, ["v(ref)", "v(fb)", "v(vctrl)"])
+def lock_edges(path):
+    trace = measure.read_columns(path, ["v(ref)", "v(fb)", "v(vctrl)"])
     threshold = float(deck.signoff_variable("VDDL")) / 2
     ref = measure.rising_edges(trace["time"], trace["v(ref)"], threshold)
     fb = measure.rising_edges(trace["time"], trace["v(fb)"], threshold)
-    settled = measure.lock_time(ref, fb, LOCK_TOLERANCE, trace["time"][-1])
+    return trace, ref, fb
+
+
+def lock_transient(deck_path, folder, edges, stop, timeout):
+    """The lock transient to stop, paused at each check and ended there once the loop has held lock."""
+    with ngspice.Session(deck_path, folder, timeout) as session:
+        check = LOCK_FIRST_CHECK
+        command = f"tran 50p {stop:.6e} 0 200p"
+        while True:
+            if check < stop:
+                session.command(f"stop when time > {check:.6e}")
+            session.command(command, pause=True)
+            session.command(f"wrdata {edges} v(ref) v(fb) v(vctrl)")
+            trace, ref, fb = lock_edges(edges)
+            if check >= stop or trace["time"][-1] >= stop * (1 - 1e-9):
+                return
+            times, offsets = measure.edge_offsets(ref, fb)
+            if measure.held_within(times, offsets, LOCK_HOLD_BAND, LOCK_HOLD):
+                return
+            session.command("delete all")
+            check += LOCK_CHECK
+            command = "resume"
+
+
+def run_lock(folder, start=LOCK_START, fb_first=LOCK_FB_FIRST, stop=LOCK_STOP):
+    code = trim_die(folder).code
+    edges = Path(folder, "lock_edges.txt")
+    path = corner_deck(folder, "lock", VSTART=start, FB_FIRST=f"{fb_first:.6e}", **pin_levels(code, 0, 0))
+    # a longer run, as in the acquisition record, gets a time-out in proportion
+    timeout = TRAN_TIMEOUT * max(1.0, stop / LOCK_STOP)
+    with_fallbacks(path, lambda deck_path: lock_transient(deck_path, folder, edges, stop, timeout))
+
+    trace, ref, fb = lock_edges(edges)
+    end = trace["time"][-1]
+    settled = measure.lock_time(ref, fb, LOCK_TOLERANCE, end)
     times, offsets = measure.edge_offsets(ref, fb)
 
     say(f"settle_us = {settled * 1e6:.3f}")
+    say(f"run_end_us = {end * 1e6:.3f}")
     say(f"final_offset_ps = {abs(offsets[-1]) * 1e12:.2f}")
     say(f"final_vctrl_v = {trace['v(vctrl)'][-1]:.4f}")
     say(f"code = {code}")

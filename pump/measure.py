@@ -94,6 +94,16 @@ def lock_time(ref_edges, fb_edges, tolerance, stop):
     return times[outside[-1] + 1]
 
 
+def held_within(times, offsets, band, hold):
+    """True when the compared edges span more than hold and every offset of the last hold lies within band."""
+    times = np.asarray(times, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if times.size < 2 or times[-1] - times[0] < hold:
+        return False
+    recent = times >= times[-1] - hold
+    return bool(np.all(np.abs(offsets[recent]) <= band))
+
+
 def settle_time(time, values, target, band, start=0.0):
     """First time after start from which |value - target| stays within band; inf if it is out at the last sample."""
     time = np.asarray(time, dtype=float)

@@ -16,6 +16,8 @@ FATAL = re.compile(r"Error|error:|Fatal|FATAL|(?i:simulation interrupted|simulat
                    r"|no such command|unable to open|no such file or directory|could not find include file"
                    r"|undefined parameter|too (?:few|many) parameters)")
 PROMPT = re.compile(r"^ngspice \d+ -> ")
+# what ngspice prints when a 'stop when' condition pauses a transient, which 'resume' continues
+PAUSED = re.compile(r"simulation interrupted|pause requested|condition met", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -108,7 +110,8 @@ class Session:
             self.lines.put(line.rstrip("\n"))
         self.lines.put(None)
 
-    def command(self, text):
+    def command(self, text, pause=False):
+        """Output of one command; with pause, a transient stopped by a 'stop when' condition is no failure."""
         if "\n" in text:
             raise ValueError("one command at a time")
         if self.process.poll() is not None:
@@ -142,7 +145,7 @@ class Session:
         # ngspice repeats each command behind its prompt; those lines are not output
         echoes = {text.strip(), f"echo {marker}"}
         output = [line for line in output if PROMPT.sub("", line).strip() not in echoes]
-        fatal = fatal_lines(output)
+        fatal = fatal_lines(line for line in output if not (pause and PAUSED.search(line)))
         if fatal:
             raise NgspiceError(f"{text!r} failed in {self.deck.name}: {'; '.join(fatal[:3])}")
         return "\n".join(output)

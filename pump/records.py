@@ -36,7 +36,7 @@ CROSSINGS = {
     "ss_bcs": ("ss", "bcs", -40, 3.0, 1.08),
 }
 CROSSING_DECKS = ("range", "ota", "noise")
-CROSSING_COMMANDS = ("trim", "startup")
+CROSSING_COMMANDS = ("trim", "startup", "netcharge")
 
 
 def corner_header(name, seed=None):
@@ -153,10 +153,11 @@ def command_bench(job):
         return job, ngspice.parse_figures(printed.getvalue()), ""
 
 
-def run_all(jobs, show=None):
-    """Results in the order of the jobs; with show, each line is printed to stderr as its run ends."""
+def run_all(jobs, run=command_bench, show=None):
+    """run(job) for every job, RECORD_JOBS at once, in the order of the jobs; with show, each line is
+    printed to stderr as its run ends."""
     with ProcessPoolExecutor(max_workers=JOBS) as pool:
-        futures = [pool.submit(command_bench, job) for job in jobs]
+        futures = [pool.submit(run, job) for job in jobs]
         if show:
             for future in as_completed(futures):
                 print(show(*future.result()), file=sys.stderr, flush=True)
@@ -197,17 +198,18 @@ def acquisition(folder):
     lines = [
         "Acquisition from the ends of the VCTRL range, first FB edge 0.75 of a reference period late, schematic",
         "written by python3 -m pump.records acquisition (the lock command bench of pump.bench, "
-        f"run to {ACQUISITION_STOP * 1e6:.0f} us)",
-        "settle: time after which every REF to FB edge offset stays within 100 ps",
+        f"run to {ACQUISITION_STOP * 1e6:.0f} us or until every offset has stayed within "
+        f"{bench.LOCK_HOLD_BAND * 1e12:.0f} ps for {bench.LOCK_HOLD * 1e6:.0f} us)",
+        "settle: time after which every REF to FB edge offset stays within 100 ps, to the end of the run",
         "",
-        "corner  start (V)  settle (us)  final VCTRL (V)  final offset (ps)",
+        "corner  start (V)  settle (us)  run end (us)  final VCTRL (V)  final offset (ps)",
     ]
     for (corner, _, _, options), figures, failure in run_all(jobs):
         if figures is None:
             lines.append(f"{corner:6}  {options['start']:9.2f}  failed: {failure}")
             continue
-        lines.append(f"{corner:6}  {options['start']:9.2f}  {figures['settle_us']:11.2f}  {figures['final_vctrl_v']:15.4f}"
-                     f"  {figures['final_offset_ps']:17.1f}")
+        lines.append(f"{corner:6}  {options['start']:9.2f}  {figures['settle_us']:11.2f}  {figures['run_end_us']:12.2f}"
+                     f"  {figures['final_vctrl_v']:15.4f}  {figures['final_offset_ps']:17.1f}")
     return "\n".join(lines) + "\n"
 
 
@@ -256,8 +258,7 @@ def pfd_deck(job):
 
 def pfd_corners(folder):
     jobs = [(corner, None) for corner in CORNERS] + [("typ", seed) for seed in range(1, PFD_SEEDS + 1)]
-    with ProcessPoolExecutor(max_workers=JOBS) as pool:
-        results = list(pool.map(pfd_deck, jobs))
+    results = run_all(jobs, pfd_deck)
 
     lines = [
         "cp_pfd block bench (benches/blocks/pfd.sp) at the three corners, and UP minus DN width over mismatch at typ, schematic",
@@ -291,13 +292,36 @@ def pfd_corners(folder):
     return "\n".join(lines) + "\n"
 
 
+def range_codes(folder):
+    results = run_all([(corner, "range") for corner in CORNERS], plain_deck)
+    lines = [
+        "UP and DN current against RANGE at TRIM 8 and VCTRL 1.5 V, UP-only and DN-only modes, schematic",
+        "written by python3 -m pump.records rangecodes (benches/range.sp, one operating point a reading, at each corner)",
+        "corners: " + ", ".join(f"{name} ({process}, {vdd} V, {temp} C, res and cap {passive})"
+                                for name, (process, passive, temp, vdd, _) in CORNERS.items()),
+        "error: (I - 100 uA x code) / (100 uA x code)",
+        "",
+        "corner  code  IUP (uA)  IDN (uA)  IUP error (%)  IDN error (%)",
+    ]
+    worst = []
+    for (corner, _), figures, failure in results:
+        if figures is None:
+            lines.append(f"{corner:6}  failed: {failure}")
+            continue
+        for code in (1, 4, 7):
+            up, dn = figures[f"iup_{code}_ua"], figures[f"idn_{code}_ua"]
+            lines.append(f"{corner:6}  {code:4d}  {up:8.2f}  {dn:8.2f}  {up / code - 100:+13.2f}  {dn / code - 100:+13.2f}")
+        worst.append(f"{corner} {figures['error_pct']:.2f}")
+    lines += ["", f"error_pct: {', '.join(worst)} (row range_current, at most 3)"]
+    return "\n".join(lines) + "\n"
+
+
 def crossings(folder):
     decks = [(corner, name) for corner in CROSSINGS for name in CROSSING_DECKS
              if (deck.PROJECT / "benches" / f"{name}.sp").is_file()]
     commands = [(corner, None, name, {}) for corner in CROSSINGS for name in CROSSING_COMMANDS]
-    with ProcessPoolExecutor(max_workers=JOBS) as pool:
-        results = [(corner, name, figures, failure) for (corner, name), figures, failure in pool.map(plain_deck, decks)]
-        results += [(corner, name, figures, failure) for (corner, _, name, _), figures, failure in pool.map(command_bench, commands)]
+    results = [(corner, name, figures, failure) for (corner, name), figures, failure in run_all(decks, plain_deck)]
+    results += [(corner, name, figures, failure) for (corner, _, name, _), figures, failure in run_all(commands)]
 
     lines = [
         "Each block's shortest bench at the crossings of the specification's ranges, schematic, TRIM 8 for the plain decks",
@@ -320,6 +344,7 @@ def crossings(folder):
 RECORDS_BY_NAME = {
     "trimcodes": ("trim_codes.txt", trim_codes),
     "range7": ("range7_slow.txt", range_seven),
+    "rangecodes": ("range_codes.txt", range_codes),
     "netcharge": ("netcharge_samples.txt", net_charge_samples),
     "acquisition": ("acquisition.txt", acquisition),
     "crossings": ("crossings.txt", crossings),

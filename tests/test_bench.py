@@ -24,13 +24,14 @@ def stall():
 def test_run_deck_steps_past_a_stall_with_other_integration(tmp_path, monkeypatch, capsys):
     path = tmp_path / "lock.sp"
     path.write_text("* lock\nR1 a 0 1k\n.control\ntran 1n 1u\n.endc\n.end\n")
-    decks = stalling_runs(monkeypatch, [stall(), stall(), "settle_us = 9.8"])
+    decks = stalling_runs(monkeypatch, [stall(), stall(), stall(), "settle_us = 9.8"])
     assert bench.run_deck(path, tmp_path) == "settle_us = 9.8"
     assert ".options" not in decks[0]
-    assert "\n.options maxord=1\n.control\n" in decks[1]
-    assert "\n.options method=trap\n.control\n" in decks[2]
+    assert "\n.options reltol=0.0005\n.control\n" in decks[1]
+    assert "\n.options maxord=1\n.control\n" in decks[2]
+    assert "\n.options method=trap\n.control\n" in decks[3]
     printed = capsys.readouterr().out
-    assert printed.count("stalled at 2.100 us") == 2
+    assert printed.count("stalled at 2.100 us") == 3
     assert " = " not in printed
     assert "too small" not in printed.lower()
 
@@ -38,9 +39,14 @@ def test_run_deck_steps_past_a_stall_with_other_integration(tmp_path, monkeypatc
 def test_run_deck_gives_up_after_the_last_setting(tmp_path, monkeypatch):
     path = tmp_path / "lock.sp"
     path.write_text("* lock\n.control\n.endc\n.end\n")
-    stalling_runs(monkeypatch, [stall(), stall(), stall()])
+    stalling_runs(monkeypatch, [stall(), stall(), stall(), stall()])
     with pytest.raises(ngspice.NgspiceError, match="Timestep too small"):
         bench.run_deck(path, tmp_path)
+
+
+def test_tighter_reltol_halves_the_decks_own_setting():
+    assert bench.tighter_reltol("* x\n.options method=gear reltol=1e-4 rshunt=1e12\n.end\n") == "reltol=5e-05"
+    assert bench.tighter_reltol("* x\n.options method=gear\n.end\n") == "reltol=0.0005"
 
 
 def test_run_deck_does_not_rerun_other_errors(tmp_path, monkeypatch):

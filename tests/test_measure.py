@@ -130,3 +130,18 @@ def test_read_columns_refuses_missing_or_garbled_files(tmp_path, text):
 def test_read_columns_refuses_a_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_columns(tmp_path / "absent.txt", ["v(ref)"])
+
+
+def test_held_within_needs_the_whole_hold_inside_the_band():
+    times = np.arange(40) * 61e-9
+    offsets = np.full(40, 30e-12)
+    assert measure.held_within(times, offsets, 50e-12, 2e-6)
+    offsets[-30] = 60e-12
+    assert not measure.held_within(times, offsets, 50e-12, 2e-6)
+    offsets[-30] = -60e-12
+    assert not measure.held_within(times, offsets, 50e-12, 2e-6)
+
+
+def test_held_within_refuses_a_trace_shorter_than_the_hold():
+    times = np.arange(20) * 61e-9
+    assert not measure.held_within(times, np.zeros(20), 50e-12, 2e-6)

@@ -126,6 +126,29 @@ def test_session_fails_on_error(tmp_path, command, message):
             session.command(command)
 
 
+def test_session_pauses_and_resumes_a_transient(tmp_path):
+    deck = write(tmp_path, "divider.sp", DIVIDER.format(extra=""))
+    with Session(deck, tmp_path, timeout_s=30) as session:
+        session.command("stop when time > 4u")
+        session.command("tran 0.1u 10u", pause=True)
+        session.command("let last = time[length(time) - 1]")
+        paused = parse_figures(session.command('echo "last = $&last"'))
+        session.command("delete all")
+        session.command("resume", pause=True)
+        session.command("let last = time[length(time) - 1]")
+        ended = parse_figures(session.command('echo "last = $&last"'))
+    assert 4e-6 < paused["last"] < 5e-6
+    assert ended["last"] == pytest.approx(10e-6)
+
+
+def test_session_without_pause_reads_a_stopped_transient_as_a_failure(tmp_path):
+    deck = write(tmp_path, "divider.sp", DIVIDER.format(extra=""))
+    with Session(deck, tmp_path, timeout_s=30) as session:
+        session.command("stop when time > 4u")
+        with pytest.raises(NgspiceError, match="interrupted"):
+            session.command("tran 0.1u 10u")
+
+
 def test_session_fails_on_broken_deck(tmp_path):
     deck = write(tmp_path, "divider.sp", DIVIDER.format(extra="X1 a b nosuch"))
     with pytest.raises(NgspiceError, match="unknown subckt"):

@@ -15,6 +15,6 @@ Xvco VCTRL FB 0 vco_model vddl={vddl} t_first=@FB_FIRST@
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vctrl)
-tran 50p @TSTOP@ 0 200p
-wrdata @EDGES@ v(ref) v(fb) v(vctrl)
+* pump.bench runs the transient (50 ps print step, 200 ps maximum step) and pauses it every quarter
+* microsecond from 4 us on, to end it once the loop has held lock
 .endc

@@ -9,7 +9,9 @@ Rfb FBS FB 50
 Xload VCTRL 0 cap_cmim w=36.5u l=36.5u $ vco varactor
 .ic v(VCTRL)=1.5 v(xdut.xlf.lfz)=0 v(xdut.vx)=1.5
 
-.options method=gear reltol=1e-4
+* a 1 tohm shunt on every node gives the operating point a path where the initial conditions leave
+* nodes held only by off devices (one mismatch sample at slow failed without it)
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(vctrl) v(xdut.vx) @c.xdut.xlf.xc1.c1[i] @c.xdut.xlf.xc2.c1[i] @c.xload.c1[i]
 tran 50p @TSTOP@ 0 1n
