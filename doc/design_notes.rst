@@ -203,3 +203,15 @@ Whole-path operating points over mismatch
 -----------------------------------------
 
 The first run of ``make netcharge-samples`` on the NAND-reset PFD lost its slow sample with seed 3. The operating point of its netcharge deck failed by gmin stepping, source stepping and the transient fallback, and again under both other integration settings, although the trim and sweep runs of the same sample had converged. A scratch run of that deck with ``.options rshunt=1e12`` converged and went on. Together with the OTA bench above and the power-up bench, this makes three whole-path operating points that the NAND reset made fragile. The shunt is not yet in the whole-path benches, because no sign-off run with it could be made in the time left, so the record has not been completed.
+
+A node shunt that made the lock bench stall
+-------------------------------------------
+
+With ``.options rshunt=1e12`` in every whole-path bench, the lock run stalled with "timestep too small" at 0.561 us at the fast corner, at 1.540 us at typical, and at 1.540 us again in the fast corner's rerun with a tighter reltol; with a 1 or 3 pF load on FB in the bench's VCO model the typical run stalled at 1.14 and 0.89 us. Each stall fell a few nanoseconds after an FB edge, which, unlike a REF edge, is no breakpoint. The same typical deck ran past 1.7 us without the shunt and with a 1e15 ohm shunt. The shunt therefore stays only where an operating point needed it, the netcharge bench (the slow sample with seed 3, which now converges) and the OTA bench (no transient), and the lock, linearity and supply benches are as before.
+
+Lock runs that end at held lock
+-------------------------------
+
+The lock bench ran every corner to 20 us, although the loop settles in 8 to 12 us, and at the fast corner it stalled near lock (10.09 us in the clean-clone run, 9.91 us in a later one), where its first-order rerun took 37 minutes. pump.bench now drives the lock transient itself: ngspice pauses it every quarter microsecond from 4 us on (``stop when``, then ``resume``), the edges so far are read, and the run ends once every REF to FB offset has stayed within 50 ps, half the row's tolerance, for 1.5 us. That is 25 reference periods and about half the slowest decay time seen (3.3 us at the slow corner); the offset envelope fell monotonically in every lock run recorded, so an offset that has stayed under half the tolerance that long does not come back over it. The settle time is still the time after which every offset stays within 100 ps up to the end of the run, and the bench prints where the run ended (run_end_us). Applied to the recorded edges of the clean-clone run, the rule ends the runs at 12.75, 16.0 and 9.75 us at typical, slow and fast with the same settle times to the last digit (9.724, 12.107 and 7.708 us). In runs of the new bench, typical settled in 9.724 us and ended at 13.0 us (with a half-microsecond test), and fast settled in 7.647 us and ended at 9.75 us without a stall (``signoff sim`` lock, extracted core).
+
+A stalled command bench is now first run again with half its own reltol, which steps elsewhere at about 1.3 times the cost, and only then with first-order Gear and with trapezoidal integration.
