@@ -202,7 +202,7 @@ In the same run the OTA bench, which holds two whole copies of the macro, found 
 Whole-path operating points over mismatch
 -----------------------------------------
 
-The first run of ``make netcharge-samples`` on the NAND-reset PFD lost its slow sample with seed 3. The operating point of its netcharge deck failed by gmin stepping, source stepping and the transient fallback, and again under both other integration settings, although the trim and sweep runs of the same sample had converged. A scratch run of that deck with ``.options rshunt=1e12`` converged and went on. Together with the OTA bench above and the power-up bench, this makes three whole-path operating points that the NAND reset made fragile. The shunt is not yet in the whole-path benches, because no sign-off run with it could be made in the time left, so the record has not been completed.
+The first run of ``make netcharge-samples`` on the NAND-reset PFD lost its slow sample with seed 3. The operating point of its netcharge deck failed by gmin stepping, source stepping and the transient fallback, and again under both other integration settings, although the trim and sweep runs of the same sample had converged. A scratch run of that deck with ``.options rshunt=1e12`` converged and went on. Together with the OTA bench above and the power-up bench, this makes three whole-path operating points that the NAND reset made fragile. The netcharge bench now carries the shunt (the lock bench could not, see below). With it the slow sample with seed 3 gives +7.47 fC, the typical netcharge run on the extracted core gives 2.065 fC against 2.1 fC without it, and the record completed: over 20 samples the worst net charge is 10.57 fC at typical and 11.01 fC at slow, inside the 15 fC design aim (doc/records/netcharge_samples.txt, schematic).
 
 A node shunt that made the lock bench stall
 -------------------------------------------

@@ -199,7 +199,7 @@ def acquisition(folder):
         "Acquisition from the ends of the VCTRL range, first FB edge 0.75 of a reference period late, schematic",
         "written by python3 -m pump.records acquisition (the lock command bench of pump.bench, "
         f"run to {ACQUISITION_STOP * 1e6:.0f} us or until every offset has stayed within "
-        f"{bench.LOCK_HOLD_BAND * 1e12:.0f} ps for {bench.LOCK_HOLD * 1e6:.0f} us)",
+        f"{bench.LOCK_HOLD_BAND * 1e12:g} ps for {bench.LOCK_HOLD * 1e6:g} us)",
         "settle: time after which every REF to FB edge offset stays within 100 ps, to the end of the run",
         "",
         "corner  start (V)  settle (us)  run end (us)  final VCTRL (V)  final offset (ps)",

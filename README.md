@@ -45,7 +45,7 @@ The range code sets the pump current within 1 % of 100 uA a code at every corner
 
 A whole `signoff run` on signoff/cplf.toml takes longer than the 30 minutes that CI aims at (52 minutes in the run above, with record runs beside it at low priority), because of the lock runs at the slow corner and, when it stalls and is run again, at the fast corner. This stands in signoff/pending, and doc/design_notes.rst lists what was tried.
 
-The whole path acquires lock from either end of the VCTRL range with the first FB edge 0.75 of a period late: from 0.6 V and 2.4 V in 13.9 and 12.5 us at typ, and from 0.6 V in 28.6 us at slow (doc/records/acquisition.txt, schematic). The slow run from 2.4 V timed out while a sign-off run shared the machine. The crossings of the specification's ranges that no locked corner holds pass every bench that was run there (doc/records/crossings.txt). The net charge over 20 mismatch samples at typ and slow (`make netcharge-samples`) has not been completed, because one slow sample found no operating point, and stands in signoff/pending.
+The whole path acquires lock from either end of the VCTRL range with the first FB edge 0.75 of a period late: from 0.6 V and 2.4 V in 14.0 and 12.5 us at typ and in 28.6 and 17.7 us at slow (doc/records/acquisition.txt, schematic). The net charge over 20 fixed-seed mismatch samples, each trimmed first, is at worst 10.6 fC at typ and 11.0 fC at slow, inside the 15 fC design aim (doc/records/netcharge_samples.txt, schematic). The crossings of the specification's ranges that no locked corner holds pass every bench that was run there, the whole-path net charge among them (9.1 fC at worst; doc/records/crossings.txt, schematic).
 
 ## Layout
 
