@@ -20,7 +20,7 @@ luff-pump is a trimmed charge pump and loop filter hard macro for the 1.571 GHz 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/cplf.toml` and `signoff run signoff/cp_core.toml`, commit 4319328). The whole-path rows simulate the extracted cp_core (Magic, capacitance only, with its parallel units merged back into one device each) and the schematics of the other blocks. Trim rows hold 20 fixed-seed mismatch samples at each process, and the other rows are nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistor and capacitor wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs).
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/cplf.toml` and `signoff run signoff/cp_core.toml`, commit 773c288, 25.4 minutes on 8 threads). The whole-path rows simulate the extracted cp_core (Magic, capacitance only, with its parallel units merged back into one device each) and the schematics of the other blocks. Trim rows hold 20 fixed-seed mismatch samples at each process, and the other rows are nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistor and capacitor wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs).
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -32,18 +32,18 @@ Every figure below comes from one clean-clone run of `.ci/run` (`signoff run sig
 | OTA loop phase margin, worst of 0.6, 1.5, 2.4 V (ota) | 55 deg min | 75.9 deg | 76.6 deg | 74.6 deg |
 | output current noise at 100 kHz, .noise estimate (noise) | 50 pA/rtHz | 22.9 | 21.4 | 23.8 |
 | VDD / VDDL current, locked (supply) | 1.4 mA / 50 uA | 1.00 mA / 4.3 uA | | |
-| lock time from 100 mV off lock (lock) | 15 us | 9.7 us | 12.1 us | 7.7 us |
+| lock time from 100 mV off lock (lock) | 15 us | 9.7 us | 12.1 us | 7.6 us |
 | start-up after the supply ramp, VCTRL held at 1.5 V (startup) | 100 us | 44.0 us | 49.5 us | 37.3 us |
 | IUP and IDN at RANGE 1, 4, 7 against 100 uA a code (range, own row) | 3 % | 0.76 % | 0.74 % | 0.83 % |
 | VX within 10 mV of VCTRL after RANGE 0 to 4 with the clocks running (powerup, own row) | 100 us | 0.14 us | 0.15 us | 0.11 us |
 | VDD current at RANGE 0 with the clocks running (powerup, own row) | 1 uA | 0.14 uA | 0.12 uA | 0.19 uA |
 | drawn core alone, UP against DN over 0.6 to 2.4 V (core, cp_core.toml) | 3 % | 0.29 % | 0.67 % | 0.33 % |
 
-The net charge sits far inside the 15 fC design aim at every corner. The lock run at the fast corner stalled once at 10.1 us ("timestep too small") and was run again with first-order integration, which the bench does by itself and says in its output. The capture row reads the charge with the tester holding VCTRL at 1.5 V, because a pulse of most of a period drops up to 2 V across the filter resistor. Its remaining error comes from the dump node, which the OTA cannot hold during the unequal part of such a pulse (doc/design_notes.rst). VCTRL moves by 20, 15 and 7 mV at typ, slow and fast when RANGE steps from 0 to 4 with the clocks running.
+The net charge sits far inside the 15 fC design aim at every corner. Each lock run ends once every REF to FB offset has stayed within 50 ps, half the row's tolerance, for 1.5 us (at 12.75, 16.25 and 9.75 us here), and its settle time is read up to that end. A run that stalls in ngspice ("timestep too small") is run again with a tighter reltol and then with first-order integration, which the bench does by itself and says in its output; no lock run stalled in this run, and 9 of the 60 trim runs ran one transient again. The capture row reads the charge with the tester holding VCTRL at 1.5 V, because a pulse of most of a period drops up to 2 V across the filter resistor. Its remaining error comes from the dump node, which the OTA cannot hold during the unequal part of such a pulse (doc/design_notes.rst). VCTRL moves by 20, 15 and 7 mV at typ, slow and fast when RANGE steps from 0 to 4 with the clocks running.
 
-The range code sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt). The trim step is 6.24 uA, 1.56 % of the nominal current, with a DNL under 0.001 LSB, and code 8 gives the DN current within 0.15 % (doc/records/trim_codes.txt, schematic, typ). At RANGE 7 and the slow corner the current stays within 1 % of its value at 1.5 V from 0.59 to 2.06 V (doc/records/range7_slow.txt). The PFD's block figures at each corner and its UP minus DN width over ten mismatch samples (6.81 ps sigma) are in doc/records/pfd_corners.txt.
+The range code sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt, schematic; the range row reads each current as an operating point). The trim step is 6.24 uA, 1.56 % of the nominal current, with a DNL under 0.001 LSB, and code 8 gives the DN current within 0.15 % (doc/records/trim_codes.txt, schematic, typ). At RANGE 7 and the slow corner the current stays within 1 % of its value at 1.5 V from 0.59 to 2.06 V (doc/records/range7_slow.txt). The PFD's block figures at each corner and its UP minus DN width over ten mismatch samples (6.81 ps sigma) are in doc/records/pfd_corners.txt.
 
-A whole `signoff run` on signoff/cplf.toml takes longer than the 30 minutes that CI aims at (52 minutes in the run above, with record runs beside it at low priority), because of the lock runs at the slow corner and, when it stalls and is run again, at the fast corner. This stands in signoff/pending, and doc/design_notes.rst lists what was tried.
+The run above took 25.4 minutes, within the 30 minutes that CI aims at. The slow-corner lock run sets its length (18.8 minutes from 5.9 minutes in), so a machine twice as slow on that bench would need about 45 minutes; this stands in signoff/pending, and doc/design_notes.rst lists what was tried.
 
 The whole path acquires lock from either end of the VCTRL range with the first FB edge 0.75 of a period late: from 0.6 V and 2.4 V in 14.0 and 12.5 us at typ and in 28.6 and 17.7 us at slow (doc/records/acquisition.txt, schematic). The net charge over 20 fixed-seed mismatch samples, each trimmed first, is at worst 10.6 fC at typ and 11.0 fC at slow, inside the 15 fC design aim (doc/records/netcharge_samples.txt, schematic). The crossings of the specification's ranges that no locked corner holds pass every bench that was run there, the whole-path net charge among them (9.1 fC at worst; doc/records/crossings.txt, schematic).
 
@@ -63,6 +63,7 @@ cp_core is drawn by layout/cp_core.py from the kit's PCells: the UP master, the 
 | `make plot` | redraws doc/cp_core_layout.png from the GDS (layout/plot.py) |
 | `make check` | the pytest cases, the layout and its extraction, then `signoff run` on signoff/cplf.toml and on signoff/cp_core.toml, as CI runs it |
 | `make trimcodes` | records the UP current at all 16 trim codes (doc/records/trim_codes.txt) |
+| `make rangecodes` | records IUP and IDN at RANGE 1, 4 and 7 at typ, slow and fast (doc/records/range_codes.txt) |
 | `make range7` | records the usable VCTRL range at RANGE 7 at the slow corner (doc/records/range7_slow.txt) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges that no locked corner holds (doc/records/crossings.txt) |
 | `make pfd` | runs the cp_pfd block bench at typ, slow and fast and over ten mismatch samples at typ (doc/records/pfd_corners.txt) |
