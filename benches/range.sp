@@ -37,8 +37,8 @@ Rsmu SMU VCTRL 10
 
 .control
 * each reading is an operating point, the dc level that the pump settles to; the gate-line
-* filters set only how long that takes. the flip-flops of cp_pfd start cleared (their .ic),
-* and the test modes hold the pump switches on or off, so each reading has one state.
+* filters set only how long that takes. the test modes hold the pump switches on or off
+* whatever state the flip-flops of cp_pfd take (an op ignores their .ic), so each reading has one state.
 * a transient of 85 us a reading took 3 to 6 minutes a corner and stalled at 105 c, 3.0 v.
 * each op makes a plot of its own, so the readings are kept as variables
 op

@@ -207,7 +207,7 @@ The first run of ``make netcharge-samples`` on the NAND-reset PFD lost its slow 
 A node shunt that made the lock bench stall
 -------------------------------------------
 
-With ``.options rshunt=1e12`` in every whole-path bench, the lock run stalled with "timestep too small" at 0.561 us at the fast corner, at 1.540 us at typical, and at 1.540 us again in the fast corner's rerun with a tighter reltol; with a 1 or 3 pF load on FB in the bench's VCO model the typical run stalled at 1.14 and 0.89 us. Each stall fell a few nanoseconds after an FB edge, which, unlike a REF edge, is no breakpoint. The same typical deck ran past 1.7 us without the shunt and with a 1e15 ohm shunt. The shunt therefore stays only where an operating point needed it, the netcharge bench (the slow sample with seed 3, which now converges) and the OTA bench (no transient), and the lock, linearity and supply benches are as before.
+With ``.options rshunt=1e12`` in every whole-path bench (``signoff sim`` lock and scratch runs of its deck, extracted core), the lock run stalled with "timestep too small" at 0.561 us at the fast corner, at 1.540 us at typical, and at 1.540 us again in the fast corner's rerun with a tighter reltol; with a 1 or 3 pF load on FB in the bench's VCO model the typical run stalled at 1.14 and 0.89 us. Each stall fell a few nanoseconds after an FB edge, which, unlike a REF edge, is no breakpoint. The same typical deck ran past 1.7 us without the shunt and with a 1e15 ohm shunt. The shunt therefore stays only where an operating point needed it, the netcharge bench (the slow sample with seed 3, which now converges) and the OTA bench (no transient), and the lock, linearity and supply benches are as before.
 
 Lock runs that end at held lock
 -------------------------------

@@ -185,7 +185,8 @@ def lock_edges(path):
 
 
 def lock_transient(deck_path, folder, edges, stop, timeout):
-    """The lock transient to stop, paused at each check and ended there once the loop has held lock."""
+    """The lock transient to stop, paused at each check and ended there once the loop has held lock;
+    returns the trace and edges as last written. The time-out holds for each stretch between checks."""
     with ngspice.Session(deck_path, folder, timeout) as session:
         check = LOCK_FIRST_CHECK
         command = f"tran 50p {stop:.6e} 0 200p"
@@ -195,11 +196,11 @@ def lock_transient(deck_path, folder, edges, stop, timeout):
             session.command(command, pause=True)
             session.command(f"wrdata {edges} v(ref) v(fb) v(vctrl)")
             trace, ref, fb = lock_edges(edges)
-            if check >= stop or trace["time"][-1] >= stop * (1 - 1e-9):
-                return
+            if trace["time"][-1] >= stop * (1 - 1e-9):
+                return trace, ref, fb
             times, offsets = measure.edge_offsets(ref, fb)
             if measure.held_within(times, offsets, LOCK_HOLD_BAND, LOCK_HOLD):
-                return
+                return trace, ref, fb
             session.command("delete all")
             check += LOCK_CHECK
             command = "resume"
@@ -209,11 +210,9 @@ def run_lock(folder, start=LOCK_START, fb_first=LOCK_FB_FIRST, stop=LOCK_STOP):
     code = trim_die(folder).code
     edges = Path(folder, "lock_edges.txt")
     path = corner_deck(folder, "lock", VSTART=start, FB_FIRST=f"{fb_first:.6e}", **pin_levels(code, 0, 0))
-    # a longer run, as in the acquisition record, gets a time-out in proportion
+    # a longer run, as in the acquisition record, gets a time-out in proportion for its first stretch
     timeout = TRAN_TIMEOUT * max(1.0, stop / LOCK_STOP)
-    with_fallbacks(path, lambda deck_path: lock_transient(deck_path, folder, edges, stop, timeout))
-
-    trace, ref, fb = lock_edges(edges)
+    trace, ref, fb = with_fallbacks(path, lambda deck_path: lock_transient(deck_path, folder, edges, stop, timeout))
     end = trace["time"][-1]
     settled = measure.lock_time(ref, fb, LOCK_TOLERANCE, end)
     times, offsets = measure.edge_offsets(ref, fb)

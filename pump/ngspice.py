@@ -16,8 +16,9 @@ FATAL = re.compile(r"Error|error:|Fatal|FATAL|(?i:simulation interrupted|simulat
                    r"|no such command|unable to open|no such file or directory|could not find include file"
                    r"|undefined parameter|too (?:few|many) parameters)")
 PROMPT = re.compile(r"^ngspice \d+ -> ")
-# what ngspice prints when a 'stop when' condition pauses a transient, which 'resume' continues
-PAUSED = re.compile(r"simulation interrupted|pause requested|condition met", re.IGNORECASE)
+# the one line of those that ngspice prints when a 'stop when' condition pauses a transient that
+# FATAL would take as a failure; 'resume' continues the transient
+PAUSED = re.compile(r"simulation interrupted", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):

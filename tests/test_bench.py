@@ -138,8 +138,8 @@ def lock_run(tmp_path, monkeypatch, session):
     deck_path = tmp_path / "lock.sp"
     deck_path.write_text("* lock\n.options method=gear reltol=1e-3\n.control\n.endc\n.end\n")
     edges = tmp_path / "lock_edges.txt"
-    bench.with_fallbacks(deck_path, lambda path: bench.lock_transient(path, tmp_path, edges, 20e-6, 60))
-    trace, ref, fb = bench.lock_edges(edges)
+    trace, ref, fb = bench.with_fallbacks(deck_path, lambda path: bench.lock_transient(path, tmp_path, edges, 20e-6, 60))
+    assert trace["time"][-1] == bench.lock_edges(edges)[0]["time"][-1]
     return trace["time"][-1], measure.lock_time(ref, fb, bench.LOCK_TOLERANCE, trace["time"][-1])
 
 
