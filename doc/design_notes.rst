@@ -177,7 +177,7 @@ Its cost is set by the 200 ps maximum step, which gives about 380 time points a 
 * A VCO bench model built on the XSPICE square-wave oscillator, so that every FB edge is a breakpoint, stalled in its own buffer at 5.3 us and needed 490 time points a cycle against 380.
 * A looser abstol (1 nA) and vntol (10 uV) saved 6 % of the iterations over the first 4 us.
 
-The lock bench therefore kept its settings, and the power-up bench was shortened from 13 to 21 minutes a corner to 1 to 2 minutes (below). The lock runs now end once the loop has held lock, the range bench reads operating points, and a stalled command bench is first run again with a tighter reltol (below). The next clean-clone run (commit 773c288) took 25.4 minutes in all, against 52: the slow lock run took 18.8 minutes from 5.9 minutes in, and the planted fault 28 s against 365. That is within the 30 minutes that CI aims at but not well inside them for a slower machine, which stands in signoff/pending.
+The lock bench therefore kept its settings, and the power-up bench was shortened from 13 to 21 minutes a corner to 1 to 2 minutes (below). The lock runs now end once the loop has held lock, the range bench reads operating points, and a stalled command bench is first run again with a tighter reltol (below). The next clean-clone run (commit 773c288) took 25.4 minutes in all, against 52: the slow lock run took 18.8 minutes from 5.9 minutes in, and the planted fault 28 s against 365. Two later clean-clone runs took 24.8 and 28.6 minutes (31ff238 and 1ecb036; in the latter the slow lock run took 21 minutes from 6.9 minutes in). That is within the 30 minutes that CI aims at but not well inside them for a slower machine, which stands in signoff/pending.
 
 Power-up bench run time
 -----------------------

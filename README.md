@@ -43,7 +43,7 @@ The net charge sits far inside the 15 fC design aim at every corner. Each lock r
 
 The range code sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt, schematic; the range row reads each current as an operating point). The trim step is 6.24 uA, 1.56 % of the nominal current, with a DNL under 0.001 LSB, and code 8 gives the DN current within 0.15 % (doc/records/trim_codes.txt, schematic, typ). At RANGE 7 and the slow corner the current stays within 1 % of its value at 1.5 V from 0.59 to 2.06 V (doc/records/range7_slow.txt). The PFD's block figures at each corner and its UP minus DN width over ten mismatch samples (6.81 ps sigma) are in doc/records/pfd_corners.txt.
 
-The run above took 25.4 minutes, within the 30 minutes that CI aims at. The slow-corner lock run sets its length (18.8 minutes from 5.9 minutes in), so a machine twice as slow on that bench would need about 45 minutes; this stands in signoff/pending, and doc/design_notes.rst lists what was tried.
+The run above took 25.4 minutes, and two later clean-clone runs with the same figures took 24.8 and 28.6 minutes, within the 30 minutes that CI aims at. The slow-corner lock run sets the length (19 to 21 minutes from 6 to 7 minutes in), so a machine twice as slow on that bench would need about 45 to 50 minutes; this stands in signoff/pending, and doc/design_notes.rst lists what was tried.
 
 The whole path acquires lock from either end of the VCTRL range with the first FB edge 0.75 of a period late: from 0.6 V and 2.4 V in 14.0 and 12.5 us at typ and in 28.6 and 17.7 us at slow (doc/records/acquisition.txt, schematic). The net charge over 20 fixed-seed mismatch samples, each trimmed first, is at worst 10.6 fC at typ and 11.0 fC at slow, inside the 15 fC design aim (doc/records/netcharge_samples.txt, schematic). The crossings of the specification's ranges that no locked corner holds pass every bench that was run there, the whole-path net charge among them (9.1 fC at worst; doc/records/crossings.txt, schematic).
 
