@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cplf.toml
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all trim lock test layout extract plot check range7 rangecodes trimcodes netcharge-samples acquisition crossings pfd clean
+.PHONY: all trim lock test layout extract plot check range7 rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window clean
 
 all: trim lock
 
@@ -50,6 +50,9 @@ crossings:
 
 pfd:
 	$(PYTHON) -m pump.records pfd
+
+powerup-window:
+	$(PYTHON) -m pump.records powerup
 
 clean:
 	rm -rf build spec

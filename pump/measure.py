@@ -123,3 +123,26 @@ def settle_time(time, values, target, band, start=0.0):
     if last == time.size - 1:
         return math.inf
     return time[last + 1]
+
+
+def period_means(time, values, period, start):
+    """Mean of values over each whole period from start, by the trapezoidal rule; returns the start of
+    each period and its mean."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise MeasureError("time and values must be equal vectors of two samples or more")
+    if not period > 0:
+        raise MeasureError(f"the period must be positive, not {period}")
+    count = int(np.floor((time[-1] - start) / period + 1e-9))
+    if start < time[0] or count < 1:
+        raise MeasureError(f"the samples from {time[0]} to {time[-1]} hold no whole period from {start}")
+
+    starts = start + period * np.arange(count)
+    edges = np.append(starts, starts[-1] + period)
+    grid = np.union1d(time, edges)
+    grid = grid[(grid >= edges[0]) & (grid <= edges[-1])]
+    level = np.interp(grid, time, values)
+    area = np.concatenate(([0.0], np.cumsum(np.diff(grid) * (level[1:] + level[:-1]) / 2)))
+    at_edges = np.interp(edges, grid, area)
+    return starts, np.diff(at_edges) / period

@@ -242,14 +242,15 @@ PFD_FIGURES = ("width_up_ps", "width_dn_ps", "overlap_ps", "delay_up_ps", "delay
 
 
 def pfd_deck(job):
-    """One run of the cp_pfd block bench, the whole bench at a corner or its zero-offset part for a mismatch sample."""
+    """One run of the cp_pfd block bench, the whole bench at a locked corner, its zero-offset part for a
+    mismatch sample or a crossing."""
     corner, seed = job
     with tempfile.TemporaryDirectory(prefix="records-pfd-") as folder:
         header, _ = corner_header(corner, seed)
         title, *rest = PFD_BENCH.read_text().splitlines()
         body = "\n".join(line for line in rest
                          if not line.startswith((".lib ", ".temp ", ".param vdd=", ".include ")))
-        if seed:
+        if seed or corner in CROSSINGS:
             body = body[:body.index("* phase offsets")] + body[body.index(".endc"):]
         path = Path(folder, "pfd.sp")
         path.write_text(f"{title} at {corner}\n{header}.include {deck.PROJECT / 'spice' / 'cp_pfd.spice'}\n{body}\n")
@@ -258,15 +259,18 @@ def pfd_deck(job):
 
 def pfd_corners(folder):
     jobs = [(corner, None) for corner in CORNERS] + [("typ", seed) for seed in range(1, PFD_SEEDS + 1)]
+    jobs += [(corner, None) for corner in CROSSINGS]
     results = run_all(jobs, pfd_deck)
 
     lines = [
-        "cp_pfd block bench (benches/blocks/pfd.sp) at the three corners, and UP minus DN width over mismatch at typ, schematic",
-        "written by python3 -m pump.records pfd (make pfd); the mismatch samples run the zero-offset part of the bench only",
+        "cp_pfd block bench (benches/blocks/pfd.sp) at the three corners, UP minus DN width over mismatch at typ,",
+        "and output skew at the crossings, schematic",
+        "written by python3 -m pump.records pfd (make pfd); the mismatch samples and the crossings run the zero-offset part of the bench only",
         "",
         "figure              " + "  ".join(f"{corner:>10}" for corner in CORNERS),
     ]
-    corners = {corner: (figures, failure) for (corner, seed), figures, failure in results if seed is None}
+    corners = {corner: (figures, failure) for (corner, seed), figures, failure in results
+               if seed is None and corner in CORNERS}
     for corner, (figures, failure) in corners.items():
         if figures is None:
             lines.insert(3, f"{corner} failed: {failure}")
@@ -277,7 +281,7 @@ def pfd_corners(folder):
     lines += ["", "seed  width_up_ps  width_dn_ps  up - dn (ps)  overlap_ps  delay_mismatch_ps"]
     differences = []
     for (corner, seed), figures, failure in results:
-        if seed is None:
+        if seed is None or corner in CROSSINGS:
             continue
         if figures is None:
             lines.append(f"{seed:4d}  failed: {failure}")
@@ -289,6 +293,17 @@ def pfd_corners(folder):
     if len(differences) > 1:
         lines += ["", f"UP minus DN width over {len(differences)} samples: mean {np.mean(differences):+.2f} ps, "
                       f"sigma {np.std(differences, ddof=1):.2f} ps"]
+
+    lines += ["", "zero-offset part at the crossings of pump.records (CROSSINGS), true against complement output skew",
+              "crossing      skew_ps  skew_dn_ps  overlap_ps  width_up_ps  width_dn_ps"]
+    for (corner, seed), figures, failure in results:
+        if corner not in CROSSINGS:
+            continue
+        if figures is None:
+            lines.append(f"{corner:12}  failed: {failure}")
+            continue
+        lines.append(f"{corner:12}  {figures['skew_ps']:7.2f}  {figures['skew_dn_ps']:10.2f}  {figures['overlap_ps']:10.1f}"
+                     f"  {figures['width_up_ps']:11.1f}  {figures['width_dn_ps']:11.1f}")
     return "\n".join(lines) + "\n"
 
 
@@ -341,6 +356,76 @@ def crossings(folder):
     return "\n".join(lines) + "\n"
 
 
+POWERUP_BENCH = deck.PROJECT / "benches" / "powerup.sp"
+POWERUP_STOP = 80e-6
+POWERUP_STEP = 1e-6
+POWERUP_CURRENT_BAND = 0.02
+POWERUP_LATE = 10e-6
+
+
+def powerup_window_run(job):
+    """The powerup deck's step, run on to POWERUP_STOP with the clocks running, its trace written out."""
+    corner, _ = job
+    with tempfile.TemporaryDirectory(prefix="records-powerup-") as folder:
+        header, _ = corner_header(corner)
+        title, *rest = POWERUP_BENCH.read_text().splitlines()
+        body = "\n".join(rest).replace(".include spice/", f".include {deck.PROJECT}/spice/")
+        run_line = "tran 1n 4.5u 0 1n"
+        if run_line not in body:
+            raise deck.DeckError(f"{POWERUP_BENCH.name} has no line {run_line!r} to lengthen")
+        trace = Path(folder, "powerup_trace.txt")
+        body = body.replace(run_line, f"tran 1n {POWERUP_STOP:.6e} 0 1n\n"
+                                      f"wrdata {trace} i(vdd) v(vctrl) v(xdut.vx)")
+        path = Path(folder, "powerup.sp")
+        path.write_text(f"{title} to {POWERUP_STOP * 1e6:g} us at {corner}\n{header}.include {blocks_file(folder)}\n{body}\n")
+        ngspice.write_spiceinit(folder)
+        try:
+            bench.run_deck(path, folder, timeout=4 * 3600)
+            columns = bench.measure.read_columns(trace, ["i(vdd)", "v(vctrl)", "v(xdut.vx)"])
+        except (ngspice.NgspiceError, bench.measure.MeasureError) as error:
+            return job, None, str(error).splitlines()[0]
+        return job, powerup_window_figures(columns), ""
+
+
+def powerup_window_figures(columns):
+    """Worst |VX - VCTRL| after the step and from POWERUP_LATE on, and the settle time of the VDD current
+    averaged over each reference period, against the average of the last period."""
+    time = columns["time"]
+    dump = np.abs(columns["v(xdut.vx)"] - columns["v(vctrl)"])
+    after = time > POWERUP_STEP
+    late = time > POWERUP_STEP + POWERUP_LATE
+    starts, means = bench.measure.period_means(time, -columns["i(vdd)"], bench.PERIOD, POWERUP_STEP)
+    final = means[-1]
+    outside = np.nonzero(np.abs(means - final) > POWERUP_CURRENT_BAND * abs(final))[0]
+    settled = starts[outside[-1] + 1] if outside.size else starts[0]
+    return {
+        "worst_dump_mv": float(dump[after].max() * 1e3),
+        "worst_dump_late_mv": float(dump[late].max() * 1e3),
+        "ivdd_settle_us": float((settled - POWERUP_STEP) * 1e6),
+        "final_ivdd_ua": float(final * 1e6),
+        "vctrl_end_v": float(columns["v(vctrl)"][-1]),
+    }
+
+
+def powerup_window(folder):
+    lines = [
+        f"Step of RANGE from 0 to 4 at {POWERUP_STEP * 1e6:g} us with the clocks running, run to {POWERUP_STOP * 1e6:g} us, "
+        "TRIM 8, schematic",
+        "written by python3 -m pump.records powerup (benches/powerup.sp with a longer transient)",
+        f"VDD current: mean over each reference period; settled once every later period lies within "
+        f"{POWERUP_CURRENT_BAND * 100:g} % of the last one",
+        "",
+        f"corner  worst |VX - VCTRL| (mV)  from {POWERUP_LATE * 1e6:g} us on (mV)  VDD settle (us)  final VDD (uA)  final VCTRL (V)",
+    ]
+    for (corner, _), figures, failure in run_all([(corner, None) for corner in ("typ", "slow")], powerup_window_run):
+        if figures is None:
+            lines.append(f"{corner:6}  failed: {failure}")
+            continue
+        lines.append(f"{corner:6}  {figures['worst_dump_mv']:23.2f}  {figures['worst_dump_late_mv']:21.2f}"
+                     f"  {figures['ivdd_settle_us']:15.2f}  {figures['final_ivdd_ua']:14.1f}  {figures['vctrl_end_v']:15.4f}")
+    return "\n".join(lines) + "\n"
+
+
 RECORDS_BY_NAME = {
     "trimcodes": ("trim_codes.txt", trim_codes),
     "range7": ("range7_slow.txt", range_seven),
@@ -349,6 +434,7 @@ RECORDS_BY_NAME = {
     "acquisition": ("acquisition.txt", acquisition),
     "crossings": ("crossings.txt", crossings),
     "pfd": ("pfd_corners.txt", pfd_corners),
+    "powerup": ("powerup_window.txt", powerup_window),
 }
 
 

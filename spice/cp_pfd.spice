@@ -68,12 +68,16 @@ Xmdr2 DNOFF VDDL TM_UP VSS sg13_hv_nmos w=2u l=0.45u $ on while tm_up is low
 .ic v(Q)=0
 
 * arm is precharged while the clock is low and cleared by the reset. the clock edge sets the
-* latch only while armed, and the latch holds through the clock's low phase until the reset
+* latch only while armed, and the latch holds through the clock's low phase until the reset.
+* after a reset with the clock still high, only the keeper holds arm low. it also pulls on arm
+* for the few tens of picoseconds between a clock edge and the fall of qb, which its length keeps small
 Xmae arm_top ENB VDDL VDDL sg13_hv_pmos w=1u l=0.4u $ cuts the precharge while the reset is held, so the hold draws no current
 Xmap1 arm_mid CLK arm_top VDDL sg13_lv_pmos w=0.5u l=0.13u $ precharge has the whole low phase
 Xmap2 arm Q arm_mid VDDL sg13_lv_pmos w=0.5u l=0.13u $ off once set, so the reset never fights the precharge
 Xman arm RESET VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ clears arm early in the reset pulse, wide for matching
 Xmap3 arm QB VDDL VDDL sg13_lv_pmos w=0.15u l=0.5u $ weak, holds arm high while set
+Xmak1 arm_keep QB VSS VSS sg13_lv_nmos w=0.15u l=2u $ weak keeper, holds arm low after a reset with the clock still high
+Xmak2 arm CLK arm_keep VSS sg13_lv_nmos w=0.15u l=0.13u $ clock gates the keeper, so it never fights the precharge
 Xmqp1 QB arm VDDL VDDL sg13_lv_pmos w=2.4u l=0.13u $ clear, wide so a clear against a high clock is nearly as fast as one after it, also holds qb high while the supply ramps
 Xmqp2 QB CLK qb_hold VDDL sg13_lv_pmos w=1.2u l=0.13u $ holds qb high when cleared, off before the set
 Xmqp3 qb_hold Q VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u $ as above
@@ -96,10 +100,10 @@ Xmbn DRIVE DRIVEB VSS VSS sg13_lv_nmos w=1.8u l=0.13u $ as above
 * follows that node cuts it off again
 Xmlk1 fall rise VDD VDD sg13_hv_pmos w=0.3u l=1u $ weak keeper, overpowered by a vddl-driven input
 Xmlk2 rise fall VDD VDD sg13_hv_pmos w=0.3u l=1u $ as above
-Xmla1 fall rise fall_boost VDD sg13_hv_pmos w=2.6u l=0.4u $ boost, its width sets the out/outb skew
-Xmla2 fall_boost OUTB VDD VDD sg13_hv_pmos w=2.6u l=0.4u $ boost cut-off, on the supply side so fall_boost rests at vdd
-Xmlb1 rise fall rise_boost VDD sg13_hv_pmos w=2.6u l=0.4u $ as xmla1
-Xmlb2 rise_boost OUT VDD VDD sg13_hv_pmos w=2.6u l=0.4u $ as xmla2
+Xmla1 fall rise fall_boost VDD sg13_hv_pmos w=2.53u l=0.4u $ boost, its width sets the out/outb skew: 2.53 um balances the sf and fs extremes
+Xmla2 fall_boost OUTB VDD VDD sg13_hv_pmos w=2.53u l=0.4u $ boost cut-off, on the supply side so fall_boost rests at vdd
+Xmlb1 rise fall rise_boost VDD sg13_hv_pmos w=2.53u l=0.4u $ as xmla1
+Xmlb2 rise_boost OUT VDD VDD sg13_hv_pmos w=2.53u l=0.4u $ as xmla2
 Xmln1 fall DRIVE VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4 $ vgs is only vddl, wide for speed and matching
 Xmln2 rise DRIVEB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4 $ as above
 

@@ -145,3 +145,28 @@ def test_held_within_needs_the_whole_hold_inside_the_band():
 def test_held_within_refuses_a_trace_shorter_than_the_hold():
     times = np.arange(20) * 61e-9
     assert not measure.held_within(times, np.zeros(20), 50e-12, 2e-6)
+
+
+def test_period_means_of_a_pulse_train():
+    # 1 mA spikes of a fifth of each period on 0.5 mA give 0.7 mA a period; a factor of 2 or a shifted window shows
+    period = 60e-9
+    time = np.linspace(0, 10 * period, 10001)
+    current = 0.5e-3 + 1e-3 * (((time - 3e-9) % period) < period / 5)
+    starts, means = measure.period_means(time, current, period, start=2 * period)
+    assert starts.size == 8
+    assert starts[0] == pytest.approx(2 * period)
+    assert means == pytest.approx(np.full(8, 0.7e-3), rel=2e-3)
+
+
+def test_period_means_follows_a_ramp_and_drops_the_part_period():
+    time = np.linspace(0, 1e-6, 101)
+    starts, means = measure.period_means(time, time * 1e3, 0.3e-6, start=0.05e-6)
+    assert starts.size == 3
+    assert means == pytest.approx([0.2e-3, 0.5e-3, 0.8e-3], rel=1e-9)
+
+
+@pytest.mark.parametrize("start, period", [(-1e-9, 1e-7), (0.0, 2e-6), (0.0, 0.0)])
+def test_period_means_refuses_a_window_outside_the_samples(start, period):
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.period_means(time, np.ones(11), period, start)
