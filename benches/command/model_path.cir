@@ -1,0 +1,37 @@
+* whole path, range 4, trim 8, pins through the tester's 1 kohm; the test-mode pins follow HIGH
+* through a gain of 1 or 0
+VSUPPLY VDDS 0 {vdd}
+RSUPPLY VDDS VDD 1
+VSUPPLYL VDDLS 0 {vddl}
+RSUPPLYL VDDLS VDDL 1
+IREF 0 IREF 50u
+
+VHIGH HIGH 0 {vddl}
+ETM_UP TM_UPS 0 HIGH 0 1
+ETM_DN TM_DNS 0 HIGH 0 0
+RTM_UP TM_UPS TM_UP 1k
+RTM_DN TM_DNS TM_DN 1k
+RRANGE2 HIGH RANGE2 1k
+RRANGE1 0 RANGE1 1k
+RRANGE0 0 RANGE0 1k
+RTRIM3 HIGH TRIM3 1k
+RTRIM2 0 TRIM2 1k
+RTRIM1 0 TRIM1 1k
+RTRIM0 0 TRIM0 1k
+
+* clocks held low
+RREF 0 REF 50
+RFB 0 FB 50
+
+XDUT REF FB TM_UP TM_DN RANGE2 RANGE1 RANGE0 TRIM3 TRIM2 TRIM1 TRIM0 IREF VCTRL VDD VDDL 0 cplf
+
+* tester force on vctrl
+VSMU SMU 0 1.5
+RSMU SMU VCTRL 10
+
+.options method=gear reltol=1e-4
+.control
+* each reading is an operating point, as the range bench takes them
+@READINGS@
+.endc
+.end
