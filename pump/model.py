@@ -15,9 +15,8 @@ C2 = 50e-12
 
 FIXED_UNITS = 56
 MIDDLE_UNITS = FIXED_UNITS + trim.MIDDLE
-RATIO_CENTRE = 1.5
-# the fit is trusted a little past the swept range, since a whole-path reading sits a few mV inside
-# or outside it once the tester's 10 ohm carries the pump current
+# the curve is held flat a little past its ends, since a whole-path reading can sit a few mV outside
+# the sweep once the tester's 10 ohm carries the pump current
 RATIO_MARGIN = 0.02
 
 
@@ -68,28 +67,37 @@ class MasterFit:
 # output-to-master ratio against vctrl
 
 @dataclass(frozen=True)
-class RatioFit:
-    coefficients: tuple
-    lowest: float
-    highest: float
-    residual: float
+class RatioCurve:
+    """The ratio as the core's fixture swept it, linear between its points. At the slow corner the
+    UP ratio falls by 0.5 % over the last 0.25 V, which a low-order polynomial does not follow."""
+
+    vctrl: tuple
+    ratio: tuple
 
     @classmethod
-    def fit(cls, vctrl, ratio, degree=3):
+    def fit(cls, vctrl, ratio):
         vctrl = checked(vctrl, "vctrl")
         ratio = checked(ratio, "ratios")
-        if vctrl.size != ratio.size or vctrl.size <= degree:
-            raise ModelError(f"a ratio fit of degree {degree} needs {degree + 1} points or more")
+        if vctrl.size != ratio.size or vctrl.size < 2:
+            raise ModelError("a ratio curve needs two points or more")
+        if np.any(np.diff(vctrl) <= 0):
+            raise ModelError("the swept VCTRL must rise from point to point")
         if np.any(ratio <= 0):
             raise ModelError("an output-to-master ratio must be positive")
-        coefficients = np.polyfit(vctrl - RATIO_CENTRE, ratio, degree)
-        residual = np.max(np.abs(np.polyval(coefficients, vctrl - RATIO_CENTRE) - ratio) / ratio)
-        return cls(tuple(float(c) for c in coefficients), float(vctrl.min()), float(vctrl.max()), float(residual))
+        return cls(tuple(float(v) for v in vctrl), tuple(float(r) for r in ratio))
+
+    @property
+    def lowest(self):
+        return self.vctrl[0]
+
+    @property
+    def highest(self):
+        return self.vctrl[-1]
 
     def __call__(self, vctrl):
         if not self.lowest - RATIO_MARGIN <= vctrl <= self.highest + RATIO_MARGIN:
-            raise ModelError(f"VCTRL {vctrl:.3f} V lies outside the fitted {self.lowest:.2f} to {self.highest:.2f} V")
-        return float(np.polyval(self.coefficients, vctrl - RATIO_CENTRE))
+            raise ModelError(f"VCTRL {vctrl:.3f} V lies outside the swept {self.lowest:.2f} to {self.highest:.2f} V")
+        return float(np.interp(vctrl, self.vctrl, self.ratio))
 
 
 # pump currents
@@ -98,8 +106,8 @@ class RatioFit:
 class Pump:
     master_up: MasterFit
     master_dn: MasterFit
-    ratio_up: RatioFit
-    ratio_dn: RatioFit
+    ratio_up: RatioCurve
+    ratio_dn: RatioCurve
 
     def up(self, vctrl, code=trim.MIDDLE, range_code=4):
         return self.master_up(range_code) * self.ratio_up(vctrl) * up_fraction(code)

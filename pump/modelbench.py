@@ -489,8 +489,8 @@ def run_model(folder):
     pump = model.Pump(
         model.MasterFit.fit(sorted(blocks.masters_up), [blocks.masters_up[c] for c in sorted(blocks.masters_up)]),
         model.MasterFit.fit(sorted(blocks.masters_dn), [blocks.masters_dn[c] for c in sorted(blocks.masters_dn)]),
-        model.RatioFit.fit(blocks.vctrl_up, blocks.ratio_up),
-        model.RatioFit.fit(blocks.vctrl_dn, blocks.ratio_dn))
+        model.RatioCurve.fit(blocks.vctrl_up, blocks.ratio_up),
+        model.RatioCurve.fit(blocks.vctrl_dn, blocks.ratio_dn))
 
     # the model trims itself by the tester's rule on its own currents at this corner, not at 27 C and
     # 3.3 V as the tester does, so the residual that enters the net charge is this corner's own
@@ -560,7 +560,6 @@ def run_model(folder):
     for vctrl in PATH_POINTS:
         say(f"ratio_up_{point_name(vctrl)} = {pump.ratio_up(vctrl):.5f}")
         say(f"ratio_dn_{point_name(vctrl)} = {pump.ratio_dn(vctrl):.5f}")
-    say(f"ratio_fit_residual_pct = {max(pump.ratio_up.residual, pump.ratio_dn.residual) * 100:.4f}")
     for vctrl, (ota_offset, ota_gm) in blocks.ota.items():
         say(f"offset_{point_name(vctrl)}_mv = {ota_offset * 1e3:.4f}")
         say(f"gm_{point_name(vctrl)}_ms = {ota_gm * 1e3:.4f}")

@@ -94,28 +94,31 @@ def test_master_fit_refuses_bad_data(codes, currents):
         model.MasterFit.fit(codes, currents)
 
 
-def test_ratio_fit_recovers_a_cubic():
-    vctrl = np.linspace(0.6, 2.4, 37)
-    ratio = 8 * (1 + 0.002 * (vctrl - 1.5) - 0.004 * (vctrl - 1.5) ** 2 + 0.001 * (vctrl - 1.5) ** 3)
-    fit = model.RatioFit.fit(vctrl, ratio)
-    for point in (0.6, 1.0, 1.5, 2.4):
-        assert fit(point) == pytest.approx(8 * (1 + 0.002 * (point - 1.5) - 0.004 * (point - 1.5) ** 2
-                                                + 0.001 * (point - 1.5) ** 3), rel=1e-9)
-    assert fit.residual < 1e-9
+def test_ratio_curve_passes_its_points_and_is_linear_between():
+    curve = model.RatioCurve.fit([0.6, 1.5, 2.4], [7.9, 8.0, 8.3])
+    assert curve(0.6) == pytest.approx(7.9)
+    assert curve(2.4) == pytest.approx(8.3)
+    assert curve(1.05) == pytest.approx(7.95)
+    assert curve(1.95) == pytest.approx(8.15)
 
 
-def test_ratio_fit_refuses_a_point_outside_its_sweep():
-    fit = model.RatioFit.fit(np.linspace(0.6, 2.4, 10), np.full(10, 8.0))
-    assert fit(2.41) == pytest.approx(8.0)
+def test_ratio_curve_is_held_flat_just_past_its_ends_and_refuses_more():
+    curve = model.RatioCurve.fit(np.linspace(0.6, 2.4, 10), np.linspace(7.9, 8.1, 10))
+    assert curve(2.41) == pytest.approx(8.1)
+    assert curve(0.59) == pytest.approx(7.9)
     with pytest.raises(ModelError, match="outside"):
-        fit(2.5)
+        curve(2.5)
     with pytest.raises(ModelError, match="outside"):
-        fit(0.5)
+        curve(0.5)
 
 
-def test_ratio_fit_needs_more_points_than_its_degree():
+@pytest.mark.parametrize("vctrl, ratio", [
+    ([1.5], [8.0]), ([0.6, 2.4, 1.5], [8.0, 8.0, 8.0]), ([0.6, 0.6], [8.0, 8.0]), ([0.6, 2.4], [8.0, -8.0]),
+    ([0.6, 2.4], [8.0]),
+])
+def test_ratio_curve_refuses_bad_sweeps(vctrl, ratio):
     with pytest.raises(ModelError):
-        model.RatioFit.fit([0.6, 1.5, 2.4], [8.0, 8.0, 8.0])
+        model.RatioCurve.fit(vctrl, ratio)
 
 
 def test_noise_fit_recovers_white_and_flicker():
@@ -163,8 +166,8 @@ def pump(up_gain=1.0, dn_gain=1.0, tilt=0.0):
     vctrl = np.linspace(0.6, 2.4, 37)
     masters = model.MasterFit.fit([1, 4, 7], [12.5 * U, 50 * U, 87.5 * U])
     return model.Pump(masters, masters,
-                      model.RatioFit.fit(vctrl, 8 * up_gain * (1 + tilt * (vctrl - 1.5))),
-                      model.RatioFit.fit(vctrl, 8 * dn_gain * np.ones_like(vctrl)))
+                      model.RatioCurve.fit(vctrl, 8 * up_gain * (1 + tilt * (vctrl - 1.5))),
+                      model.RatioCurve.fit(vctrl, 8 * dn_gain * np.ones_like(vctrl)))
 
 
 def test_up_current_follows_master_ratio_and_trim_units():
