@@ -215,3 +215,26 @@ Lock runs that end at held lock
 The lock bench ran every corner to 20 us, although the loop settles in 8 to 12 us, and at the fast corner it stalled near lock (10.09 us in the clean-clone run, 9.91 us in a later one), where its first-order rerun took 37 minutes. pump.bench now drives the lock transient itself: ngspice pauses it every quarter microsecond from 4 us on (``stop when``, then ``resume``), the edges so far are read, and the run ends once every REF to FB offset has stayed within 50 ps, half the row's tolerance, for 1.5 us. That is 25 reference periods and about half the slowest decay time seen (3.3 us at the slow corner); the offset envelope fell monotonically in every lock run recorded, so an offset that has stayed under half the tolerance that long does not come back over it. The settle time is still the time after which every offset stays within 100 ps up to the end of the run, and the bench prints where the run ended (run_end_us). Applied to the recorded edges of the clean-clone run, the rule ends the runs at 12.75, 16.0 and 9.75 us at typical, slow and fast with the same settle times to the last digit (9.724, 12.107 and 7.708 us). In runs of the new bench, typical settled in 9.724 us and ended at 13.0 us (with a half-microsecond test), and fast settled in 7.647 us and ended at 9.75 us without a stall (``signoff sim`` lock, extracted core).
 
 A stalled command bench is now first run again with half its own reltol, which steps elsewhere at about 1.3 times the cost, and only then with first-order Gear and with trapezoidal integration.
+
+A dynamic arm node in the PFD flip-flops
+----------------------------------------
+
+After a reset with its clock still high, the arm node of each flip-flop in cp_pfd was held by no device: the precharge was off because the clock was high, the set-state pull-up because QB was high, and the clear device once the reset had ended. At ff, 105 C, 3.6 V and 1.32 V, with REF and FB rising together and held high, arm leaked up and both flip-flops set with no clock edge at 2.63, 5.25 and 7.87 us, and the pfd_hold bench counted 12 edges with no clock edge behind them in 10 us (cp_pfd alone, schematic). A reference gated high or a divider stopped high would have given pump pulses every 2.6 us.
+
+A weak NMOS keeper now holds arm low while the clock is high and QB is high. The clock-gated device sits next to arm and the QB-gated one, 2 um long, next to ground, so the keeper is off through the precharge and pulls on arm only for the few tens of picoseconds between a clock edge and the fall of QB. With the two devices stacked the other way round, the static-margin part of the block bench found no operating point at VDDL = 0.75 V, because the node between them was left between two off devices whenever an iterate set QB low. With the keeper in place pfd_hold counts no stray edge at typ, slow and fast.
+
+The same bench stalled with "timestep too small" on the circuit without the keeper, at 7.9 us with a 2 ns maximum step and at 10.5 us with 0.5 ns, where the leaking latch flipped. A crash fails a row, so the bench keeps its 2 ns step, which takes about a minute a corner.
+
+Output skew of the PFD shifters
+-------------------------------
+
+The true and complement outputs of each level shifter are formed by paths of unlike polarity: the falling output follows its pull-down through an NMOS, a PMOS and an NMOS stage, and the rising one follows the boost through a PMOS, an NMOS and a PMOS stage. Where the PMOS devices are fast against the NMOS the rising output leads, so the skew changes sign between the sf and fs corners. At the boost width of 2.6 um it was 12.2 ps at sf, 105 C, 3.0 V and 6.8 ps at fs, 105 C.
+
+A weak cross-coupled inverter pair between the outputs, of one and of two driver units, made it worse (26 and 36 ps at sf, 105 C, 11 and 17 ps at typical), because it slows the falling output more than the rising one. The boost width moves the skew by about 3.8 ps every 0.1 um, the same way at every corner, so it can only centre the spread. At 2.53 um the worst of the locked corners and the eight crossings is 10.08 ps (fs, -40 C), against 9.7 ps at sf, 105 C and 5.4 ps at slow (zero-offset part of the block bench). A skew inside 10 ps everywhere needs outputs derived from one node through paths of equal polarity, a new output stage that was not built.
+
+Switching fixture of the model bench
+------------------------------------
+
+The model takes its injection and feedthrough charge from cp_core switched on its own by bench pulses. The first fixture drove the steering pairs with 50 ohm ramps copied from the cp_pfd edges and held VBPC and VBNC with stiff sources, and predicted -6.7 fC at typical against -2.07 fC from the netcharge bench. Scratch runs showed the cause. Holding VX with the real OTA moved the charge by only 0.04 fC, driving the core from cp_pfd itself gave -4.5 fC, and 20 kohm in series with the cascode bias lines gave -1.0 fC. The switching edges kick the cascode gates, and the charge depends on how stiffly cp_bias holds them. The fixture now feeds VBPC and VBNC through the output impedance of cp_bias measured at 10 MHz (13.2 kohm with 0.24 pF and 9.6 kohm with 24 fF at typical), and drives the switch lines with fast steps through the shifters' output resistance (1.6 kohm, from their edges into 60 fF) with the top cell's 25 fF wire estimates.
+
+Integrating the forced current at 20 ps steps differed from the charge read on a capacitor by 0.4 fC, so the charge is read as the voltage change on a 50 pF hold capacitor. A cubic fit of the core's output-to-master ratio missed the UP roll-off near 2.4 V at the slow corner by 0.22 %, so the swept curve is interpolated instead. The cp_pfd fixture printed its edge times with seven digits, only 0.1 ps at 133 ns, and now prints them in picoseconds from the clock edge; its transient runs with a 100 ps maximum step, which gives the same times within 0.1 ps in 17 s instead of 42 s.
