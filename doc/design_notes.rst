@@ -221,7 +221,7 @@ A dynamic arm node in the PFD flip-flops
 
 After a reset with its clock still high, the arm node of each flip-flop in cp_pfd was held by no device: the precharge was off because the clock was high, the set-state pull-up because QB was high, and the clear device once the reset had ended. At ff, 105 C, 3.6 V and 1.32 V, with REF and FB rising together and held high, arm leaked up and both flip-flops set with no clock edge at 2.63, 5.25 and 7.87 us, and the pfd_hold bench counted 12 edges with no clock edge behind them in 10 us (cp_pfd alone, schematic). A reference gated high or a divider stopped high would have given pump pulses every 2.6 us.
 
-A weak NMOS keeper now holds arm low while the clock is high and QB is high. The clock-gated device sits next to arm and the QB-gated one, 2 um long, next to ground, so the keeper is off through the precharge and pulls on arm only for the few tens of picoseconds between a clock edge and the fall of QB. With the two devices stacked the other way round, the static-margin part of the block bench found no operating point at VDDL = 0.75 V, because the node between them was left between two off devices whenever an iterate set QB low. With the keeper in place pfd_hold counts no stray edge at typ, slow and fast.
+A weak NMOS keeper, gated by the clock, now ties arm to Q. While the clock is high and the flip-flop is cleared it holds arm low. Once the flip-flop has set, its source is at VDDL and it conducts nothing, and through the precharge its gate is low. It pulls on arm only for the few tens of picoseconds between a clock edge and the rise of Q, which its 2 um length keeps small. A first keeper of two stacked devices, gated by the clock and by QB, made the static-margin part of the block bench lose its operating point at VDDL = 0.75 V (typical) and 0.69 V (slow), whichever way the two devices were stacked, because the node between them was left between two off devices whenever an iterate set the flip-flop. The single device adds no node. With it, pfd_hold counts no stray edge at typ, slow and fast, and the static margin is 450 mV at typical and 244 mV at slow, as before the change.
 
 The same bench stalled with "timestep too small" on the circuit without the keeper, at 7.9 us with a 2 ns maximum step and at 10.5 us with 0.5 ns, where the leaking latch flipped. A crash fails a row, so the bench keeps its 2 ns step, which takes about a minute a corner.
 

@@ -70,14 +70,13 @@ Xmdr2 DNOFF VDDL TM_UP VSS sg13_hv_nmos w=2u l=0.45u $ on while tm_up is low
 * arm is precharged while the clock is low and cleared by the reset. the clock edge sets the
 * latch only while armed, and the latch holds through the clock's low phase until the reset.
 * after a reset with the clock still high, only the keeper holds arm low. it also pulls on arm
-* for the few tens of picoseconds between a clock edge and the fall of qb, which its length keeps small
+* for the few tens of picoseconds between a clock edge and the rise of q, which its length keeps small
 Xmae arm_top ENB VDDL VDDL sg13_hv_pmos w=1u l=0.4u $ cuts the precharge while the reset is held, so the hold draws no current
 Xmap1 arm_mid CLK arm_top VDDL sg13_lv_pmos w=0.5u l=0.13u $ precharge has the whole low phase
 Xmap2 arm Q arm_mid VDDL sg13_lv_pmos w=0.5u l=0.13u $ off once set, so the reset never fights the precharge
 Xman arm RESET VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ clears arm early in the reset pulse, wide for matching
 Xmap3 arm QB VDDL VDDL sg13_lv_pmos w=0.15u l=0.5u $ weak, holds arm high while set
-Xmak1 arm_keep QB VSS VSS sg13_lv_nmos w=0.15u l=2u $ weak keeper, holds arm low after a reset with the clock still high
-Xmak2 arm CLK arm_keep VSS sg13_lv_nmos w=0.15u l=0.13u $ clock gates the keeper, so it never fights the precharge
+Xmak arm CLK Q VSS sg13_lv_nmos w=0.15u l=2u $ weak keeper, ties arm to q while the clock is high, off through the precharge and once set
 Xmqp1 QB arm VDDL VDDL sg13_lv_pmos w=2.4u l=0.13u $ clear, wide so a clear against a high clock is nearly as fast as one after it, also holds qb high while the supply ramps
 Xmqp2 QB CLK qb_hold VDDL sg13_lv_pmos w=1.2u l=0.13u $ holds qb high when cleared, off before the set
 Xmqp3 qb_hold Q VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u $ as above
