@@ -120,3 +120,38 @@ Each block's shortest bench was also run at the crossings of the specification's
 The first run found two failures, both in the benches rather than the circuits. At sf, -40 C, 3.0 V the start-up bench never brought VX within 10 mV of VCTRL, because VCTRL had discharged to about 60 mV through the PMOS drain junctions while VDD was at 0 V. The tester force on VCTRL now ramps with the supplies, and that crossing settles in 45.1 us. The range bench stalled with "timestep too small" at a test-mode change at ff and sf, 105 C, 3.0 V. It then integrated with first-order Gear, and read 0.63 % and 0.71 % there; it now reads each current as an operating point.
 
 A run on the NAND-reset PFD with both bench repairs lost only the OTA reading at ff, 105 C, 3.0 V, whose operating point failed as at the fast corner (doc/design_notes.rst). The run after the OTA bench got its shunt failed nowhere, and so did the last run, with the range currents read as operating points and the netcharge bench added at every crossing (the record as committed). There the OTA margin is 74.4 degrees at worst, the noise 23.8 pA/rtHz, the trim residual 0.16 %, the range current 0.83 %, the start-up 48.7 us and the net charge 9.07 fC (ff with res and cap wcs). The PFD block bench gives 12.2 ps of UP/UPB skew at sf, 105 C, 3.0 V (12.05 ps with the NOR reset), against 10 ps of skew in the net-charge budget; the whole-path net charge at that crossing is 1.84 fC. The skew stands open in signoff/pending.
+
+Review of the drawn core
+------------------------
+
+The landed circuits, benches, records and a clean-clone sign-off run were read again as a designer would, with six short runs outside the project: cp_pfd alone with its clocks held high at ff and fs, 105 C; the static shifters ramped slowly at sf, -40 C; the OTA bench at the slow corner; a RANGE step with the clocks held low to 100 us at slow; and the noise bench with every contribution printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-16
+     - The arm node of each PFD flip-flop was dynamic. After a reset with its clock still high no device held it, and at ff, 105 C, 3.6 V and 1.32 V, with REF and FB held high, both flip-flops set with no clock edge every 2.6 us. A reference gated high or a divider stopped high would give pump pulses, and the detector would lose its frequency memory.
+     - moderate
+     - A weak clock-gated NMOS ties arm to Q, so arm is held low while the clock is high and the flip-flop is cleared, and the device is off through the precharge and once the flip-flop has set. Reset delay, overlap, skew and dead zone stay inside their budgets (make pfd, doc/records/pfd_corners.txt).
+     - pfd_hold row of signoff/cplf.toml: cp_pfd alone, both clocks held high for 20 us after a reset, then each held high while the other runs; UP and DN edges with no clock edge within 5 ns before them, 0 at every corner. Whole-path records run again on the new cell: make netcharge-samples, make acquisition, make crossings
+   * - DR-17
+     - OTA loop at the top of the range. At the slow corner with VCTRL = 2.4 V the DC loop gain was 32.7 dB and VX - VCTRL was -2.34 mV, against the 2 mV systematic offset of the net-charge budget.
+     - minor
+     - OTA_FIX_TEXT
+     - ota_offset row of signoff/cplf.toml: the magnitude of VX - VCTRL at 0.6, 1.5 and 2.4 V within 2 mV at every corner, with the DC loop gain printed beside it
+   * - DR-18
+     - The powerup row ends its run 3.5 us after the RANGE step, when the VDD current is still 606 uA of its final 969 uA because the gate lines are still charging, so the row never sees the rest of the ramp.
+     - minor
+     - The CI row stays short, and its text and the README say which window it judges. The same step with the clocks running is recorded to 80 us.
+     - make powerup-window (doc/records/powerup_window.txt, typ and slow): worst abs(VX - VCTRL) and the settle time of the VDD current, averaged over each reference period
+   * - DR-19
+     - signoff starts rows in the order that the locked file lists them, and the lock runs came after the trim samples and the short benches, so the slow lock run started 11 minutes into a clean-clone run.
+     - minor
+     - The locked file now lists the longest runs first. The slow lock run's own length, about 20 minutes on one quiet thread and more beside seven other runs, still sets the length of a whole run.
+     - a clean-clone .ci/run, its length in signoff/pending and the README
