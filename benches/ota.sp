@@ -58,7 +58,9 @@ Iprobe_i 0 INNI dc 0 ac 1
 .control
 op
 let offset_mv = 1000 * (v(vxv) - v(xv.vctrl))
+let offset_abs_mv = abs(offset_mv)
 echo "offset_mv = $&offset_mv"
+echo "offset_abs_mv = $&offset_abs_mv"
 ac dec 50 10k 1g
 let tv = -v(vxv) / v(innv)
 let ti = i(Vprobe_i) / (1 - i(Vprobe_i))

@@ -17,6 +17,18 @@ Xtail_n tail_n vbn VSS VSS sg13_hv_nmos w=10u l=2u m=10 $ 100 uA
 Xinput_n1 fold_n1 INP tail_n VSS sg13_hv_nmos w=300u l=1u ng=15 $ low overdrive, 1.1 mS at 50 uA, 300 um2 for matching
 Xinput_n2 fold_n2 INN tail_n VSS sg13_hv_nmos w=300u l=1u ng=15 $ as input_n1
 
+* tail current switch
+* above about 1.7 V at slow (2.0 V at typical) the pmos pair runs out of headroom. its tail current
+* is handed to the nmos tail, and as much again is fed into the folds, so the nmos pair alone keeps
+* the mid-range gm against the droop of the core's up source at the top of the range
+Xswitch steer vbpc tail_p VDD sg13_hv_pmos w=20u l=1u ng=2 m=12 $ tail unit, conducts once tail_p rises a gate-source voltage above vbpc
+Xsteer_diode steer steer VSS VSS sg13_hv_nmos w=10u l=2u m=2 $ carries the whole 120 uA at the top of the range
+Xsteer_tail tail_n steer VSS VSS sg13_hv_nmos w=10u l=2u m=2 $ 1:1, nmos pair at 220 uA
+Xsteer_feed feed steer VSS VSS sg13_hv_nmos w=10u l=2u m=2 $ as xsteer_tail
+Xfeed_diode feed feed VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=12 $ source unit, so the feeds share the sources' vdsat
+Xfeed1 fold_n1 feed VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=6 $ half the handed current, keeps the cascodes at 40 uA
+Xfeed2 fold_n2 feed VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=6 $ as feed1
+
 * folded cascode, mirror side and output side
 Xsource1 fold_n1 VBO VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=9 $ 90 uA against the 100 uA tail, so 70 uA of output current either way
 Xsource2 fold_n2 VBO VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=9 $ as source1
@@ -41,9 +53,11 @@ Xoff_tail_p tail_p ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
 Xoff_fold_p1 fold_p1 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
 Xoff_fold_p2 fold_p2 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
 Xoff_mirror mirror ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
+Xoff_steer steer ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
 Xoff_tail_n tail_n en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
 Xoff_fold_n1 fold_n1 en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
 Xoff_fold_n2 fold_n2 en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
+Xoff_feed feed en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
 Xhold_n OUT ENB INP VSS sg13_hv_nmos w=1u l=0.5u $ carries only the steering nodes' charge, kohms suffice
 Xhold_p OUT en INP VDD sg13_hv_pmos w=1u l=0.5u $ as xhold_n, for vctrl near vdd
 
