@@ -18,9 +18,9 @@ Xinput_n1 fold_n1 INP tail_n VSS sg13_hv_nmos w=300u l=1u ng=15 $ low overdrive,
 Xinput_n2 fold_n2 INN tail_n VSS sg13_hv_nmos w=300u l=1u ng=15 $ as input_n1
 
 * tail current switch
-* the pmos pair runs out of headroom above about 1.7 V at slow (2.0 V at typical). its tail current
-* then goes to the nmos tail, and as much again into the folds, so gm stays near its mid-range value
-* where the core's up source droops and the ota must carry the difference
+* the pmos pair's tail current goes to the nmos tail from about 1.65 V at slow (2.0 V at typical),
+* before the pair runs out of headroom, and as much again goes into the folds. gm then stays near its
+* mid-range value where the core's up source droops and the ota must carry the difference
 Xswitch steer vbpc tail_p VDD sg13_hv_pmos w=20u l=0.5u ng=2 m=6 $ conducts once tail_p rises a gate-source voltage above vbpc, short so that its gate slows vbpc little at power-up
 Xsteer_diode steer steer VSS VSS sg13_hv_nmos w=10u l=2u m=2 $ carries the whole 120 uA at the top of the range
 Xsteer_tail tail_n steer VSS VSS sg13_hv_nmos w=10u l=2u m=2 $ 1:1, nmos pair at 220 uA
