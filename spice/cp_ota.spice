@@ -17,6 +17,18 @@ Xtail_n tail_n vbn VSS VSS sg13_hv_nmos w=10u l=2u m=10 $ 100 uA
 Xinput_n1 fold_n1 INP tail_n VSS sg13_hv_nmos w=300u l=1u ng=15 $ low overdrive, 1.1 mS at 50 uA, 300 um2 for matching
 Xinput_n2 fold_n2 INN tail_n VSS sg13_hv_nmos w=300u l=1u ng=15 $ as input_n1
 
+* tail current switch
+* the pmos pair's tail current goes to the nmos tail from about 1.65 V at slow (2.0 V at typical),
+* before the pair runs out of headroom, and as much again goes into the folds. gm then stays near its
+* mid-range value where the core's up source droops and the ota must carry the difference
+Xswitch steer vbpc tail_p VDD sg13_hv_pmos w=20u l=0.5u ng=2 m=6 $ conducts once tail_p rises a gate-source voltage above vbpc, short so that its gate slows vbpc little at power-up
+Xsteer_diode steer steer VSS VSS sg13_hv_nmos w=10u l=2u m=2 $ carries the whole 120 uA at the top of the range
+Xsteer_tail tail_n steer VSS VSS sg13_hv_nmos w=10u l=2u m=2 $ 1:1, nmos pair at 220 uA
+Xsteer_feed feed steer VSS VSS sg13_hv_nmos w=5u l=2u $ a quarter, 30 uA
+Xfeed_diode feed feed VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=3 $ source unit and density, 1:2 into each feed
+Xfeed1 fold_n1 feed VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=6 $ half the handed current, keeps the cascodes at 40 uA
+Xfeed2 fold_n2 feed VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=6 $ as feed1
+
 * folded cascode, mirror side and output side
 Xsource1 fold_n1 VBO VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=9 $ 90 uA against the 100 uA tail, so 70 uA of output current either way
 Xsource2 fold_n2 VBO VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=9 $ as source1
@@ -41,9 +53,11 @@ Xoff_tail_p tail_p ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
 Xoff_fold_p1 fold_p1 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
 Xoff_fold_p2 fold_p2 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
 Xoff_mirror mirror ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
+Xoff_steer steer ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ as xoff_vbn
 Xoff_tail_n tail_n en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
 Xoff_fold_n1 fold_n1 en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
 Xoff_fold_n2 fold_n2 en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
+Xoff_feed feed en VDD VDD sg13_hv_pmos w=1u l=0.5u $ as xoff_vbn
 Xhold_n OUT ENB INP VSS sg13_hv_nmos w=1u l=0.5u $ carries only the steering nodes' charge, kohms suffice
 Xhold_p OUT en INP VDD sg13_hv_pmos w=1u l=0.5u $ as xhold_n, for vctrl near vdd
 
