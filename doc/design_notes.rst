@@ -238,3 +238,12 @@ Switching fixture of the model bench
 The model takes its injection and feedthrough charge from cp_core switched on its own by bench pulses. The first fixture drove the steering pairs with 50 ohm ramps copied from the cp_pfd edges and held VBPC and VBNC with stiff sources, and predicted -6.7 fC at typical against -2.07 fC from the netcharge bench. Scratch runs showed the cause. Holding VX with the real OTA moved the charge by only 0.04 fC, driving the core from cp_pfd itself gave -4.5 fC, and 20 kohm in series with the cascode bias lines gave -1.0 fC. The switching edges kick the cascode gates, and the charge depends on how stiffly cp_bias holds them. The fixture now feeds VBPC and VBNC through the output impedance of cp_bias measured at 10 MHz (13.2 kohm with 0.24 pF and 9.6 kohm with 24 fF at typical), and drives the switch lines with fast steps through the shifters' output resistance (1.6 kohm, from their edges into 60 fF) with the top cell's 25 fF wire estimates.
 
 Integrating the forced current at 20 ps steps differed from the charge read on a capacitor by 0.4 fC, so the charge is read as the voltage change on a 50 pF hold capacitor. A cubic fit of the core's output-to-master ratio missed the UP roll-off near 2.4 V at the slow corner by 0.22 %, so the swept curve is interpolated instead. The cp_pfd fixture printed its edge times with seven digits, only 0.1 ps at 133 ns, and now prints them in picoseconds from the clock edge; its transient runs with a 100 ps maximum step, which gives the same times within 0.1 ps in 17 s instead of 42 s.
+
+OTA offset at the top of the control range
+------------------------------------------
+
+At the slow corner with VCTRL at 2.4 V the OTA bench gave VX - VCTRL = -2.34 mV and a DC loop gain of 32.7 dB (extracted core). No OTA device had left saturation. The core's UP cascode had, with 0.037 V across it against a saturation voltage of 0.197 V, because the source, the cascode and the 0.28 V drop of the VX steering switch need about 0.69 V where 0.6 V is left. The UP source then loads VX with about 36 uS and gives 2.7 uA less than the DN sink, and the OTA carries that difference on its NMOS pair alone, since the PMOS pair is off at 2.4 V on a 3.0 V supply. A scratch run with a VX switch four times wider gave 59.5 dB and -0.90 mV with the OTA unchanged. Re-biasing the OTA's PMOS cascode gate did not move the offset and took headroom from the PMOS tail.
+
+The OTA now keeps its transconductance at the top of the range. A PMOS switch gated by vbpc hands the PMOS tail current to the NMOS tail from about 1.65 V at slow (2.0 V at typical), and a mirror feeds the same current into the folds so that the cascodes keep their 40 uA. The NMOS pair then runs at 220 uA, with 2.05 mS against 1.25 mS at slow and 2.4 V (block bench), and the offset is -1.49 mV with at least 72 degrees of phase margin at every corner. Nothing changes at mid-range, and the OTA draws 150 uA more only at the top of the range. The switch is 0.5 um long, because a 1 um switch loaded vbpc and slowed the OTA's enable. Three earlier trials gave less: the same switch with the fold sources raised to 120 uA (-1.70 mV), wider NMOS inputs (-1.38 mV, with the mid-range unity-gain frequency 8 % higher) and a 1.5 times handover (-1.25 mV, with 29.7 MHz at ss with bcs passives).
+
+The core's headroom is not mended. At 105 C and 3.0 V it is smaller still: with the core as load, VX - VCTRL at 2.4 V is -7.95 mV at fs, -4.03 mV at sf and -3.14 mV at ff (schematic, trim code 8), and the sweep bench gives 3.44 % of UP/DN mismatch at 2.4 V at fs, 105 C, 3.0 V, against the specification's 3 %. Wider steering switches would give the cascode its room, at the cost of steering-node capacitance and a change to the drawn core. This stands in signoff/pending.
