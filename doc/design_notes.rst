@@ -247,3 +247,13 @@ At the slow corner with VCTRL at 2.4 V the OTA bench gave VX - VCTRL = -2.34 mV 
 The OTA now keeps its transconductance at the top of the range. A PMOS switch gated by vbpc hands the PMOS tail current to the NMOS tail from about 1.65 V at slow (2.0 V at typical), and a mirror feeds the same current into the folds so that the cascodes keep their 40 uA. The NMOS pair then runs at 220 uA, with 2.05 mS against 1.25 mS at slow and 2.4 V (block bench), and the offset is -1.49 mV with at least 72 degrees of phase margin at every corner. Nothing changes at mid-range, and the OTA draws 150 uA more only at the top of the range. The switch is 0.5 um long, because a 1 um switch loaded vbpc and slowed the OTA's enable. Three earlier trials gave less: the same switch with the fold sources raised to 120 uA (-1.70 mV), wider NMOS inputs (-1.38 mV, with the mid-range unity-gain frequency 8 % higher) and a 1.5 times handover (-1.25 mV, with 29.7 MHz at ss with bcs passives).
 
 The core's headroom is not mended. At 105 C and 3.0 V it is smaller still: with the core as load, VX - VCTRL at 2.4 V is -7.95 mV at fs, -4.03 mV at sf and -3.14 mV at ff (schematic, trim code 8), and the sweep bench gives 3.44 % of UP/DN mismatch at 2.4 V at fs, 105 C, 3.0 V, against the specification's 3 %. Wider steering switches would give the cascode its room, at the cost of steering-node capacitance and a change to the drawn core. This stands in signoff/pending.
+
+UP minus DN width over mismatch follows the instance order
+----------------------------------------------------------
+
+With the keeper in place, the ten mismatch samples of ``make pfd`` gave a mean UP minus DN width of +7.1 ps (sigma 4.8 ps) against 1.0 ps without mismatch. Seeds 11 to 20 gave +4.7 ps (sigma 6.2 ps), and seeds 1 to 10 with the two halves of cp_pfd instantiated in the other order gave -5.2 ps (sigma 4.8 ps), so the mean follows whichever half comes first in the netlist and not the circuit (zero-offset part of the block bench, typical, scratch runs). Before the keeper, the same record gave means of +0.1 and -2.2 ps. Three hundred resistors, each with one Gaussian draw, showed no correlation between seeds 1 to 10, so the cause is not the seeding alone, and it was not found. The spread is within the 6.8 ps sigma recorded before, and the netcharge samples carry whatever the draws give.
+
+Lock run at the slow corner that started from 4 mV
+--------------------------------------------------
+
+In the first clean-clone run with the keeper in cp_pfd, the lock row gave 20 us at the slow corner: the run had not locked by its end. Its trace began with VCTRL at 4 mV instead of 1.40 V. The operating point of the slow lock deck failed by gmin and source stepping, and ngspice's transient fallback, which succeeded, drops every initial condition. With the keeper taken out of a copy of the deck, or with the previous cp_pfd, the operating point converged; with the previous OTA and the new cp_pfd it did not. As in the power-up bench, a bench switch now holds VCTRL at the start value through the operating point and opens at 1 ns, so the run starts from 1.40 V whether or not the operating point converges (1.39998 V at the first time point in a scratch run of the slow deck, whose operating point still fell back on the transient).

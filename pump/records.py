@@ -12,7 +12,7 @@ from pump import bench, deck, ngspice
 
 RECORDS = deck.PROJECT / "doc" / "records"
 BLOCKS = ["cp_pfd", "cp_bias", "cp_core", "cp_gatefilter", "cp_ota", "cp_lf"]
-SAMPLES = 20
+SAMPLES = int(os.environ.get("RECORD_SAMPLES", "20"))
 ACQUISITION_STOP = 40e-6
 JOBS = int(os.environ.get("RECORD_JOBS", "4"))
 
@@ -36,7 +36,7 @@ CROSSINGS = {
     "ss_bcs": ("ss", "bcs", -40, 3.0, 1.08),
 }
 CROSSING_DECKS = ("range", "ota", "noise")
-CROSSING_COMMANDS = ("trim", "startup", "netcharge")
+CROSSING_COMMANDS = ("trim", "sweep", "startup", "netcharge")
 
 
 def corner_header(name, seed=None):

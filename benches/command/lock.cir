@@ -10,6 +10,14 @@ Xvco VCTRL FB 0 vco_model vddl={vddl} t_first=@FB_FIRST@
 * both filter capacitors and the dump node off lock
 .ic v(VCTRL)=@VSTART@ v(xdut.xlf.lfz)=0 v(xdut.vx)=@VSTART@
 
+* a switch also holds vctrl at the start through the operating point and opens at 1 ns. where the
+* operating point fails, as it did at the slow corner, ngspice's transient fallback drops every
+* initial condition and the run started from 4 mV
+Vstart START 0 @VSTART@
+Vhold HOLD 0 PWL(0 1 1n 1 2n 0)
+Shold START VCTRL HOLD 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
+
 .options method=gear reltol=1e-3
 .control
 set wr_singlescale

@@ -66,9 +66,10 @@ cp_core is drawn by layout/cp_core.py from the kit's PCells: the UP master, the 
 | `make rangecodes` | records IUP and IDN at RANGE 1, 4 and 7 at typ, slow and fast (doc/records/range_codes.txt) |
 | `make range7` | records the usable VCTRL range at RANGE 7 at the slow corner (doc/records/range7_slow.txt) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges that no locked corner holds (doc/records/crossings.txt) |
-| `make pfd` | runs the cp_pfd block bench at typ, slow and fast and over ten mismatch samples at typ (doc/records/pfd_corners.txt) |
+| `make pfd` | runs the cp_pfd block bench at typ, slow and fast, over ten mismatch samples at typ, and its zero-offset part at the crossings (doc/records/pfd_corners.txt) |
 | `make acquisition` | runs the lock bench from VCTRL 0.6 V and 2.4 V with the first FB edge 0.75 of a period late, at typ and slow (doc/records/acquisition.txt) |
 | `make netcharge-samples` | runs the netcharge bench on 20 fixed-seed mismatch samples at typ and slow (doc/records/netcharge_samples.txt) |
+| `make powerup-window` | runs the powerup step with the clocks running to 80 us at typ and slow, and records the worst abs(VX - VCTRL) and the settle time of the VDD current (doc/records/powerup_window.txt) |
 
 The record targets run on the schematic of every block, with `RECORD_JOBS` ngspice runs at once (4 by default). `.ci/run` installs pytest and numpy and runs `make check`, with an empty HOME if need be.
 
@@ -80,9 +81,9 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 |---|---|
 | spice/ | one subcircuit a block (cp_pfd, cp_bias, cp_core, cp_gatefilter, cp_ota, cp_lf) and the top cplf, which only wires them and holds the estimated wire loads between them |
 | layout/ | the klayout.db script that draws cp_core, its plot, and the merge of the extracted units |
-| benches/ | plain ngspice decks (linearity, ota, noise, supply, range, powerup, and core for the drawn core alone), the bench model of the VCO, and benches/command/, the bodies of the command benches |
+| benches/ | plain ngspice decks (linearity, ota, noise, supply, range, powerup, pfd_hold, and core for the drawn core alone), the bench model of the VCO, and benches/command/, the bodies of the command benches and of the model's block fixtures |
 | benches/blocks/ | block benches used while designing the OTA and the PFD |
-| pump/ | the trim procedure, the ngspice driver, the deck builder, the measurements and the command benches (`python3 -m pump.bench NAME`) |
+| pump/ | the trim procedure, the ngspice driver, the deck builder, the measurements, the command benches (`python3 -m pump.bench NAME`), the model of the pump (pump/model.py) and its bench (`python3 -m pump.modelbench`), and the record targets (pump/records.py) |
 | signoff/ | the sign-off configurations (cplf.toml for the whole macro, cp_core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | pytest cases, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the design review, the design notes, recorded runs (doc/records) and the layout plot |
