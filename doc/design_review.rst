@@ -141,9 +141,9 @@ The landed circuits, benches, records and a clean-clone sign-off run were read a
      - A weak clock-gated NMOS ties arm to Q, so arm is held low while the clock is high and the flip-flop is cleared, and the device is off through the precharge and once the flip-flop has set. Reset delay, overlap, skew and dead zone stay inside their budgets (make pfd, doc/records/pfd_corners.txt).
      - pfd_hold row of signoff/cplf.toml: cp_pfd alone, both clocks held high for 20 us after a reset, then each held high while the other runs; UP and DN edges with no clock edge within 5 ns before them, 0 at every corner. Whole-path records run again on the new cell: make netcharge-samples, make acquisition, make crossings
    * - DR-17
-     - OTA loop at the top of the range. At the slow corner with VCTRL = 2.4 V the DC loop gain was 32.7 dB and VX - VCTRL was -2.34 mV, against the 2 mV systematic offset of the net-charge budget.
+     - OTA loop at the top of the range. At the slow corner with VCTRL = 2.4 V the DC loop gain was 32.7 dB and VX - VCTRL was -2.34 mV, against the 2 mV systematic offset of the net-charge budget. The device out of saturation is the core's UP cascode, not an OTA device: the source, the cascode and the 0.28 V drop of the VX steering switch need about 0.69 V where 0.6 V is left, so the UP source loads VX and gives 2.7 uA less than the DN sink, which the OTA carries on its NMOS pair alone.
      - minor
-     - OTA_FIX_TEXT
+     - The OTA hands its PMOS tail current to the NMOS pair once the PMOS pair runs out of headroom (from about 1.65 V at slow), so its transconductance at 2.4 V rises from 1.25 to 2.05 mS and VX - VCTRL falls to -1.49 mV there. The cascode's own headroom needs wider steering switches in the drawn core and is not mended; at 105 C and 3.0 V the same shortfall gives up to -7.95 mV and 3.44 % of sweep mismatch at 2.4 V (fs), which stands in signoff/pending as core-headroom-hot-top.
      - ota_offset row of signoff/cplf.toml: the magnitude of VX - VCTRL at 0.6, 1.5 and 2.4 V within 2 mV at every corner, with the DC loop gain printed beside it
    * - DR-18
      - The powerup row ends its run 3.5 us after the RANGE step, when the VDD current is still 606 uA of its final 969 uA because the gate lines are still charging, so the row never sees the rest of the ramp.

@@ -104,12 +104,18 @@ def held_within(times, offsets, band, hold):
     return bool(np.all(np.abs(offsets[recent]) <= band))
 
 
-def settle_time(time, values, target, band, start=0.0):
-    """First time after start from which |value - target| stays within band; inf if it is out at the last sample."""
+def paired(time, values):
+    """time and values as float arrays of equal shape and two samples or more."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.size < 2:
         raise MeasureError("time and values must be equal vectors of two samples or more")
+    return time, values
+
+
+def settle_time(time, values, target, band, start=0.0):
+    """First time after start from which |value - target| stays within band; inf if it is out at the last sample."""
+    time, values = paired(time, values)
     if not band > 0:
         raise MeasureError(f"the band must be positive, not {band}")
 
@@ -128,10 +134,7 @@ def settle_time(time, values, target, band, start=0.0):
 def period_means(time, values, period, start):
     """Mean of values over each whole period from start, by the trapezoidal rule; returns the start of
     each period and its mean."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.shape != values.shape or time.size < 2:
-        raise MeasureError("time and values must be equal vectors of two samples or more")
+    time, values = paired(time, values)
     if not period > 0:
         raise MeasureError(f"the period must be positive, not {period}")
     count = int(np.floor((time[-1] - start) / period + 1e-9))
