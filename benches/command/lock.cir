@@ -18,7 +18,9 @@ Vhold HOLD 0 PWL(0 1 1n 1 2n 0)
 Shold START VCTRL HOLD 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 
-.options method=gear reltol=1e-3
+* at the slow corner the first direct iteration of the operating point leads gmin and source
+* stepping astray, and the transient fallback leaves the gate lines 0.27 V from their level
+.options method=gear reltol=1e-3 noopiter
 .control
 set wr_singlescale
 set wr_vecnames
