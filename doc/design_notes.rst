@@ -259,3 +259,10 @@ Lock run at the slow corner that started from 4 mV
 In the first clean-clone run with the keeper in cp_pfd, the lock row gave 20 us at the slow corner: the run had not locked by its end. Its trace began with VCTRL at 4 mV instead of 1.40 V. The operating point of the slow lock deck failed by gmin and source stepping, and ngspice's transient fallback, which succeeded, drops every initial condition. With the keeper taken out of a copy of the deck, or with the previous cp_pfd, the operating point converged; with the previous OTA and the new cp_pfd it did not. As in the power-up bench, a bench switch now holds VCTRL at the start value through the operating point and opens at 1 ns, so the run starts from 1.40 V whether or not the operating point converges (1.39998 V at the first time point in a scratch run of the slow deck, whose operating point still fell back on the transient).
 
 The switch alone did not mend the run. In the next clean-clone run the slow lock run started from 1.3965 V but VCTRL fell to 1.29 V within a microsecond and the loop had not locked by 20 us. The transient fallback had left the gate lines far from their operating point (GPO at 2.20 V and GNO at 0.71 V, against 1.93 V and 0.93 V where the operating point converges), so both pump currents crept up with the gate-line time constant of 12 us. The keeper is not the cause by its function: with its gate tied to ground the operating point still failed, as it did with 1 um and 0.5 um long keepers, and only a minimum-length keeper, far too strong against the evaluating arm node, converged. Of five solver settings tried on the slow deck, ``noopiter`` (gmin stepping without the first direct iteration), ``rshunt=1e12`` and KLU converged, and gmin stepping or source stepping with more steps did not. The lock bench now sets ``noopiter``, which touches only the operating point, and the operating point converges at typ, slow and fast from 1.40 V and at slow from 0.6 V and 2.4 V (scratch runs of the clean-clone decks).
+
+Record runs beside a sign-off run
+---------------------------------
+
+The record targets were started beside clean-clone sign-off runs at the lowest priority. The netcharge samples, and the netcharge runs of the crossings record, then ran past the bench's 45-minute time-out, which counts wall-clock time, although each needs about 15 minutes of one thread, and the acquisition runs at the slow corner could not end in the time left. All three records were stopped and stand in signoff/pending. Raising the records to a priority near the sign-off run's made the slow linearity run of that sign-off run pass its own 30-minute time-out instead; the linearity bench now has an hour, as the lock bench has. The records are best run on a machine that is doing nothing else.
+
+The first run of ``make powerup-window`` ran both 80 us transients (about 40 and 55 minutes of one thread at typ and slow) and then failed both corners: the deck wrote its trace without ``wr_singlescale`` and ``wr_vecnames``, so the file had no header and a time column before every vector, and the reader refused it. The record now sets both before ``wrdata``, and a trace that ends before the late window is refused with its own message instead of a numpy error. The record has not been run again.

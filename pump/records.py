@@ -375,6 +375,7 @@ def powerup_window_run(job):
             raise deck.DeckError(f"{POWERUP_BENCH.name} has no line {run_line!r} to lengthen")
         trace = Path(folder, "powerup_trace.txt")
         body = body.replace(run_line, f"tran 1n {POWERUP_STOP:.6e} 0 1n\n"
+                                      "set wr_singlescale\nset wr_vecnames\n"
                                       f"wrdata {trace} i(vdd) v(vctrl) v(xdut.vx)")
         path = Path(folder, "powerup.sp")
         path.write_text(f"{title} to {POWERUP_STOP * 1e6:g} us at {corner}\n{header}.include {blocks_file(folder)}\n{body}\n")
@@ -382,15 +383,17 @@ def powerup_window_run(job):
         try:
             bench.run_deck(path, folder, timeout=4 * 3600)
             columns = bench.measure.read_columns(trace, ["i(vdd)", "v(vctrl)", "v(xdut.vx)"])
+            return job, powerup_window_figures(columns), ""
         except (ngspice.NgspiceError, bench.measure.MeasureError) as error:
             return job, None, str(error).splitlines()[0]
-        return job, powerup_window_figures(columns), ""
 
 
 def powerup_window_figures(columns):
     """Worst |VX - VCTRL| after the step and from POWERUP_LATE on, and the settle time of the VDD current
     averaged over each reference period, against the average of the last period."""
     time = columns["time"]
+    if time[-1] <= POWERUP_STEP + POWERUP_LATE:
+        raise bench.measure.MeasureError(f"the trace ends at {time[-1] * 1e6:.2f} us, before the late window")
     dump = np.abs(columns["v(xdut.vx)"] - columns["v(vctrl)"])
     after = time > POWERUP_STEP
     late = time > POWERUP_STEP + POWERUP_LATE

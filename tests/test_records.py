@@ -35,3 +35,10 @@ def test_powerup_window_figures_refuse_a_trace_that_ends_before_the_step():
     short = {name: values[trace["time"] < 0.9e-6] for name, values in trace.items()}
     with pytest.raises(bench.measure.MeasureError):
         records.powerup_window_figures(short)
+
+
+def test_powerup_window_figures_refuse_a_trace_that_ends_before_the_late_window():
+    trace = powerup_trace(settle_period=5, dump_peak=0.01, late_peak=0.001)
+    short = {name: values[trace["time"] < 8e-6] for name, values in trace.items()}
+    with pytest.raises(bench.measure.MeasureError):
+        records.powerup_window_figures(short)

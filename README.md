@@ -20,32 +20,57 @@ luff-pump is a trimmed charge pump and loop filter hard macro for the 1.571 GHz 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/cplf.toml` and `signoff run signoff/cp_core.toml`, commit 773c288, 25.4 minutes on 8 threads). The whole-path rows simulate the extracted cp_core (Magic, capacitance only, with its parallel units merged back into one device each) and the schematics of the other blocks. Trim rows hold 20 fixed-seed mismatch samples at each process, and the other rows are nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistor and capacitor wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs).
+Every figure in the table below comes from one clean-clone run of `.ci/run` (`signoff run signoff/cplf.toml` and `signoff run signoff/cp_core.toml`, commit 04cc2fd), which took 25.0 minutes on 8 threads with record runs beside it at the lowest priority. The slow-corner lock run took 16.1 minutes of it with its trim and the slow linearity run 20 minutes. The transistor rows simulate the extracted cp_core (Magic, capacitance only, with its parallel units merged back into one device each) and the schematics of the other blocks. The model rows come from the Python model, fitted at each corner to block simulations of the same run. Trim rows hold 20 fixed-seed mismatch samples at each process, and the other rows are nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistor and capacitor wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs).
 
-| Row | Limit | typ | slow | fast |
-|---|---|---|---|---|
-| UP/DN mismatch after trim, worst of 20 samples (trim) | 1 % | 0.73 % | 0.76 % | 0.76 % |
-| mismatch over VCTRL 0.6 to 2.4 V (sweep) | 3 % | 0.29 % | 0.68 % | 0.33 % |
-| net charge per cycle at zero phase error (netcharge) | 30 fC | 2.1 fC | 0.7 fC | 3.1 fC |
-| phase linearity, +-50 ps to +-2 ns (linearity) | 10 % | 3.2 % | 2.3 % | 4.2 % |
-| charge against offset at +-20, +-40, +-55 ns, sign included, VCTRL held (capture, own row) | 10 % | 4.1 % | 3.2 % | 4.6 % |
-| OTA loop phase margin, worst of 0.6, 1.5, 2.4 V (ota) | 55 deg min | 75.9 deg | 76.6 deg | 74.6 deg |
-| output current noise at 100 kHz, .noise estimate (noise) | 50 pA/rtHz | 22.9 | 21.4 | 23.8 |
-| VDD / VDDL current, locked (supply) | 1.4 mA / 50 uA | 1.00 mA / 4.3 uA | | |
-| lock time from 100 mV off lock (lock) | 15 us | 9.7 us | 12.1 us | 7.6 us |
-| start-up after the supply ramp, VCTRL held at 1.5 V (startup) | 100 us | 44.0 us | 49.5 us | 37.3 us |
-| IUP and IDN at RANGE 1, 4, 7 against 100 uA a code (range, own row) | 3 % | 0.76 % | 0.74 % | 0.83 % |
-| VX within 10 mV of VCTRL after RANGE 0 to 4 with the clocks running (powerup, own row) | 100 us | 0.14 us | 0.15 us | 0.11 us |
-| VDD current at RANGE 0 with the clocks running (powerup, own row) | 1 uA | 0.14 uA | 0.12 uA | 0.19 uA |
-| drawn core alone, UP against DN over 0.6 to 2.4 V (core, cp_core.toml) | 3 % | 0.29 % | 0.67 % | 0.33 % |
+| Row | Limit | typ | slow | fast | Bench and netlist |
+|---|---|---|---|---|---|
+| UP/DN mismatch after trim, worst of 20 samples | 1 % | 0.75 % | 0.74 % | 0.78 % | trim, extracted core |
+| mismatch over VCTRL 0.6 to 2.4 V | 3 % | 0.29 % | 0.68 % | 0.33 % | sweep, extracted core |
+| net charge per cycle at zero phase error | 30 fC | 2.0 fC | 0.7 fC | 3.0 fC | netcharge, extracted core |
+| phase linearity, +-50 ps to +-2 ns | 10 % | 2.9 % | 2.9 % | 3.4 % | linearity, extracted core |
+| OTA loop phase margin, worst of 0.6, 1.5, 2.4 V | 55 deg min | 72.0 deg | 74.9 deg | 73.5 deg | ota, extracted core |
+| output current noise at 100 kHz, .noise estimate | 50 pA/rtHz | 22.9 | 21.4 | 23.8 | noise, extracted core |
+| VDD current, locked | 1.4 mA | 1.00 mA |  |  | supply, extracted core |
+| VDDL current, locked | 50 uA | 4.4 uA |  |  | supply, extracted core |
+| lock time from 100 mV off lock | 15 us | 9.7 us | 11.9 us | 7.6 us | lock, extracted core |
+| start-up after the supply ramp | 100 us | 44.0 us | 49.5 us | 37.3 us | startup, extracted core |
+| model against transistors on pump current | 3 % | 0.003 % | 0.006 % | 0.003 % | model, fitted to block runs against a whole-path run on the extracted core |
+| reference spur (stretch, printed only) | -60 dBc | -95.1 dBc | -102.3 dBc | -92.1 dBc | model |
+| charge against offset at +-20, +-40, +-55 ns, VCTRL held (own row) | 10 % | 4.1 % | 3.3 % | 4.6 % | linearity, extracted core |
+| OTA offset, worst of 0.6, 1.5, 2.4 V (own row) | 2 mV | 0.78 mV | 1.49 mV | 0.94 mV | ota, extracted core |
+| IUP and IDN at RANGE 1, 4, 7 against 100 uA a code (own row) | 3 % | 0.76 % | 0.74 % | 0.83 % | range, extracted core |
+| PFD edges with no clock edge behind them, clocks held high (own row) | 0 | 0 | 0 | 0 | pfd_hold, cp_pfd schematic |
+| VX within 10 mV of VCTRL in the 3.5 us after RANGE 0 to 4, clocks running (own row) | 100 us | 0.15 us | 0.16 us | 0.13 us | powerup, extracted core |
+| VDD current at RANGE 0 with the clocks running (own row) | 1 uA | 0.14 uA | 0.12 uA | 0.20 uA | powerup, extracted core |
+| drawn core alone, UP against DN over 0.6 to 2.4 V (row core_range_mismatch of signoff/cp_core.toml) | 3 % | 0.29 % | 0.67 % | 0.33 % | core, extracted core |
 
-The net charge sits far inside the 15 fC design aim at every corner. Each lock run ends once every REF to FB offset has stayed within 50 ps, half the row's tolerance, for 1.5 us (at 12.75, 16.25 and 9.75 us here), and its settle time is read up to that end. A run that stalls in ngspice ("timestep too small") is run again with a tighter reltol and then with first-order integration, which the bench does by itself and says in its output; no lock run stalled in this run, and 9 of the 60 trim runs ran one transient again. The capture row reads the charge with the tester holding VCTRL at 1.5 V, because a pulse of most of a period drops up to 2 V across the filter resistor. Its remaining error comes from the dump node, which the OTA cannot hold during the unequal part of such a pulse (doc/design_notes.rst). VCTRL moves by 20, 15 and 7 mV at typ, slow and fast when RANGE steps from 0 to 4 with the clocks running.
+The net charge sits far inside the 15 fC design aim at every corner. Each lock run ends once every REF to FB offset has stayed within 50 ps, half the row's tolerance, for 1.5 us (at 12.5, 15.75, 9.5 us here), and its settle time is read up to that end. A switch holds VCTRL at its start value through the operating point, which is found by gmin stepping without a first direct iteration, because at the slow corner the usual operating point failed and its transient fallback left the pump's gate lines far from their level. A run that stalls in ngspice ("timestep too small") is run again with a tighter reltol and then with first-order integration, which the bench does by itself and says in its output. The capture row reads the charge with the tester holding VCTRL at 1.5 V, because a pulse of most of a period drops up to 2 V across the filter resistor. The powerup rows judge the 3.5 us after the RANGE step, while the gate lines are still charging; the longer window is recorded below.
 
-The range code sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt, schematic; the range row reads each current as an operating point). The trim step is 6.24 uA, 1.56 % of the nominal current, with a DNL under 0.001 LSB, and code 8 gives the DN current within 0.15 % (doc/records/trim_codes.txt, schematic, typ). At RANGE 7 and the slow corner the current stays within 1 % of its value at 1.5 V from 0.59 to 2.06 V (doc/records/range7_slow.txt). The PFD's block figures at each corner and its UP minus DN width over ten mismatch samples (6.81 ps sigma) are in doc/records/pfd_corners.txt.
+## Model
 
-The run above took 25.4 minutes, and two later clean-clone runs with the same figures took 24.8 and 28.6 minutes, within the 30 minutes that CI aims at. The slow-corner lock run sets the length (19 to 21 minutes from 6 to 7 minutes in), so a machine twice as slow on that bench would need about 45 to 50 minutes; this stands in signoff/pending, and doc/design_notes.rst lists what was tried.
+pump/model.py predicts the pump from parameters that the `model` bench fits, at each corner of a sign-off run, to block simulations: cp_bias alone for the master currents by range code, cp_core with its gate filters alone for the output-to-master ratio against VCTRL, cp_ota alone for offset and Gm, a short transient of cp_pfd alone for pulse width, overlap and skew, cp_core switched by bench pulses for injection and feedthrough, an .ac of cp_lf for the filter impedance and a .noise run for the white and flicker parts of each source and gate line. It then compares its UP and DN currents with a whole-path run on transistors (UP-only and DN-only at VCTRL 0.6, 1.5 and 2.4 V) that the fit never saw. The figures below come from the model in the clean-clone run named above.
 
-The whole path acquires lock from either end of the VCTRL range with the first FB edge 0.75 of a period late: from 0.6 V and 2.4 V in 14.0 and 12.5 us at typ and in 28.6 and 17.7 us at slow (doc/records/acquisition.txt, schematic). The net charge over 20 fixed-seed mismatch samples, each trimmed first, is at worst 10.6 fC at typ and 11.0 fC at slow, inside the 15 fC design aim (doc/records/netcharge_samples.txt, schematic). The crossings of the specification's ranges that no locked corner holds pass every bench that was run there, the whole-path net charge among them (9.1 fC at worst; doc/records/crossings.txt, schematic).
+| Figure (model) | typ | slow | fast |
+|---|---|---|---|
+| pump current against the whole path, worst of six points | 0.003 % | 0.006 % | 0.003 % |
+| net charge per cycle at zero phase error | -1.81 fC | -0.87 fC | -2.29 fC |
+| of which mismatch over the overlap / steering nodes / skew / injection (fC) | -0.47 / -0.09 / +0.38 / -1.63 | -0.54 / -0.07 / +0.40 / -0.66 | -0.43 / -0.10 / +0.36 / -2.12 |
+| filter impedance at fref | 194 ohm | 177 ohm | 216 ohm |
+| reference spur | -95.1 dBc | -102.3 dBc | -92.1 dBc |
+| output current noise at 100 kHz | 23.1 pA/rtHz | 21.5 pA/rtHz | 23.9 pA/rtHz |
+| pump's in-band phase noise at the PLL output | -92.2 dBc/Hz | -92.8 dBc/Hz | -91.9 dBc/Hz |
+
+The spur is the net charge as an impulse train into the filter impedance at fref, through Kvco = 50 MHz/V: 20 log10(Kvco Q |Z(fref)|). The in-band phase noise is the current noise times 2 pi N / Icp, with both sources held on as in the .noise estimate, so it is an upper bound for a pump that conducts for under a nanosecond a cycle. The model's net charge lies within 0.8 fC of the netcharge bench's figure at every corner (-1.96, -0.68 and -3.04 fC signed in the same run), with the same sign. Its charge against phase offset holds only the share that the lagging steering node takes back, which gives about 1 % where the linearity bench, which also sees the finite edges, gives 3 %. The planted fault model_trim_lines_swapped (the core instance of the top cell takes TRMB2 and TRMB3 in the wrong order) moves the whole-path UP current by 6.25 % at TRIM 8, which the block fit does not see, and fails model_agreement.
+
+## Records
+
+The record targets run on the schematic of every block. `make pfd` (doc/records/pfd_corners.txt) gives the PFD with its keeper at 0.48, 0.73 and 0.38 ns of full-current overlap and 0.86, 5.40 and 3.58 ps of UP/UPB skew at typ, slow and fast, with no truth-table error and 450, 244 and 677 mV of static margin. At the crossings of the specification's ranges the skew is at most 10.08 ps (fs, -40 C, 3.0 V), against the 10 ps skew share of the net-charge budget, which stands in signoff/pending. Over ten mismatch samples at typ the UP minus DN width has a sigma of 4.77 ps; its mean of +7.1 ps follows the order in which the two halves are instantiated and not the circuit (doc/design_notes.rst).
+
+The whole-path records were not completed on the new PFD and OTA. `make netcharge-samples`, `make crossings` and `make acquisition` were started beside the clean-clone runs at the lowest priority, and their netcharge runs ran past the bench's 45-minute wall-clock time-out, so all three were stopped. doc/records/netcharge_samples.txt, crossings.txt and acquisition.txt therefore still hold the runs on the previous cells (worst net charge over 20 samples 10.6 fC at typ and 11.0 fC at slow; acquisition from 0.6 V and 2.4 V in 14.0 and 12.5 us at typ and 28.6 and 17.7 us at slow), and each stands in signoff/pending. Four typical samples of the interrupted netcharge run gave -1.69, -1.40, -4.19 and -0.14 fC (seeds 1 to 4). `make powerup-window` runs the powerup step to 80 us at typ and slow. Its first run completed both transients, but its trace was written without a header and the record refused it, so doc/records/powerup_window.txt is not made yet; the header is now written, and the record stands in signoff/pending.
+
+The range code sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt). The trim step is 6.24 uA, 1.56 % of the nominal current, with a DNL under 0.001 LSB, and code 8 gives the DN current within 0.15 % (doc/records/trim_codes.txt, typ). At RANGE 7 and the slow corner the current stays within 1 % of its value at 1.5 V from 0.59 to 2.06 V (doc/records/range7_slow.txt). These three were made on the previous PFD and OTA and were not run again, because their readings are operating points in the single-source test modes, where neither the flip-flops nor the OTA carry the pump current.
+
+At 105 C and VDD = 3.0 V the core's UP cascode leaves saturation at VCTRL = 2.4 V, because the source, the cascode and the VX steering switch need more than the 0.6 V left. With the core as load the OTA then holds VX only within -7.95 mV of VCTRL at fs, and the sweep bench gives 3.44 % of mismatch at 2.4 V there (scratch runs, schematic), against the specification's 3 %. The locked corners meet both rows, and the repair, wider steering switches in the drawn core, stands open in signoff/pending.
 
 ## Layout
 
@@ -65,10 +90,10 @@ cp_core is drawn by layout/cp_core.py from the kit's PCells: the UP master, the 
 | `make trimcodes` | records the UP current at all 16 trim codes (doc/records/trim_codes.txt) |
 | `make rangecodes` | records IUP and IDN at RANGE 1, 4 and 7 at typ, slow and fast (doc/records/range_codes.txt) |
 | `make range7` | records the usable VCTRL range at RANGE 7 at the slow corner (doc/records/range7_slow.txt) |
-| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges that no locked corner holds (doc/records/crossings.txt) |
+| `make crossings` | runs each block's shortest bench, the sweep and the net charge at the crossings of the specification's ranges that no locked corner holds (doc/records/crossings.txt) |
 | `make pfd` | runs the cp_pfd block bench at typ, slow and fast, over ten mismatch samples at typ, and its zero-offset part at the crossings (doc/records/pfd_corners.txt) |
 | `make acquisition` | runs the lock bench from VCTRL 0.6 V and 2.4 V with the first FB edge 0.75 of a period late, at typ and slow (doc/records/acquisition.txt) |
-| `make netcharge-samples` | runs the netcharge bench on 20 fixed-seed mismatch samples at typ and slow (doc/records/netcharge_samples.txt) |
+| `make netcharge-samples` | runs the netcharge bench on fixed-seed mismatch samples at typ and slow, 20 of each unless `RECORD_SAMPLES` says otherwise (doc/records/netcharge_samples.txt) |
 | `make powerup-window` | runs the powerup step with the clocks running to 80 us at typ and slow, and records the worst abs(VX - VCTRL) and the settle time of the VDD current (doc/records/powerup_window.txt) |
 
 The record targets run on the schematic of every block, with `RECORD_JOBS` ngspice runs at once (4 by default). `.ci/run` installs pytest and numpy and runs `make check`, with an empty HOME if need be.
