@@ -157,7 +157,9 @@ def test_session_fails_on_broken_deck(tmp_path):
 
 def test_session_fails_on_time_out(tmp_path):
     deck = write(tmp_path, "slow.sp", SLOW)
-    with Session(deck, tmp_path, timeout_s=1) as session:
+    # the start-up gets time of its own, so that a loaded machine fails only the transient
+    with Session(deck, tmp_path, timeout_s=60) as session:
+        session.timeout_s = 1
         with pytest.raises(NgspiceError, match="ran past"):
             session.command("tran 1p 1 0 1p")
         with pytest.raises(NgspiceError, match="exited"):
