@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cplf.toml
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all trim lock test layout extract plot check range7 rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window clean
+.PHONY: all trim lock test layout extract plot check range7 rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window ota-crossings clean
 
 all: trim lock
 
@@ -53,6 +53,9 @@ pfd:
 
 powerup-window:
 	$(PYTHON) -m pump.records powerup
+
+ota-crossings:
+	$(PYTHON) -m pump.records otacrossings
 
 clean:
 	rm -rf build spec

@@ -221,13 +221,26 @@ def batch_result(job, path, folder):
         return job, None, str(error).splitlines()[0]
 
 
+def with_params(body, params):
+    """The deck body with each named .param line set to a value of its own."""
+    lines = body.splitlines()
+    for key, value in params.items():
+        found = [index for index, line in enumerate(lines) if line.startswith(f".param {key}=")]
+        if len(found) != 1:
+            raise deck.DeckError(f"the deck has {len(found)} lines '.param {key}=', where one was expected")
+        lines[found[0]] = f".param {key}={value}"
+    return "\n".join(lines)
+
+
 def plain_deck(job):
-    """One run of a plain deck of benches/ at a corner of its own, the blocks as schematics."""
-    corner, name = job
+    """One run of a plain deck of benches/ at a corner of its own, the blocks as schematics, with the
+    deck's own .param values where the job gives others."""
+    corner, name, *params = job
     with tempfile.TemporaryDirectory(prefix=f"records-{name}-") as folder:
         header, _ = corner_header(corner)
         title, *rest = (deck.PROJECT / "benches" / f"{name}.sp").read_text().splitlines()
-        body = "\n".join(rest).replace(".include spice/", f".include {deck.PROJECT}/spice/")
+        body = with_params("\n".join(rest), params[0] if params else {})
+        body = body.replace(".include spice/", f".include {deck.PROJECT}/spice/")
         body = body.replace(".include benches/", f".include {deck.PROJECT}/benches/")
         path = Path(folder, f"{name}.sp")
         path.write_text(f"{title} at {corner}\n{header}.include {blocks_file(folder)}\n{body}\n")
@@ -356,6 +369,33 @@ def crossings(folder):
     return "\n".join(lines) + "\n"
 
 
+OTA_POINTS = (0.6, 1.5, 2.4)
+
+
+def ota_crossings(folder):
+    jobs = [(corner, "ota", {"vctrl": vctrl}) for corner in (*CORNERS, *CROSSINGS) for vctrl in OTA_POINTS]
+    lines = [
+        "OTA in unity gain with the core as its load, at the locked corners and the crossings of pump.records,",
+        "VCTRL 0.6, 1.5 and 2.4 V, TRIM 8, schematic",
+        "written by python3 -m pump.records otacrossings (benches/ota.sp with its .param vctrl set for each run)",
+        "offset: VX - VCTRL; the row ota_offset of signoff/cplf.toml holds its magnitude within 2 mV at the locked corners",
+        "",
+        "corner        VCTRL (V)  offset (mV)  DC loop gain (dB)  phase margin (deg)",
+    ]
+    worst = {}
+    for (corner, _, params), figures, failure in run_all(jobs, plain_deck):
+        if figures is None:
+            lines.append(f"{corner:12}  {params['vctrl']:9.1f}  failed: {failure}")
+            worst[corner] = float("inf")
+            continue
+        lines.append(f"{corner:12}  {params['vctrl']:9.1f}  {figures['offset_mv']:+11.3f}  {figures['dc_loop_gain_db']:17.1f}"
+                     f"  {figures['phase_margin_deg']:18.1f}")
+        worst[corner] = max(worst.get(corner, 0.0), abs(figures["offset_mv"]))
+    lines.append("")
+    lines += [f"worst |offset| at {corner}: {value:.3f} mV" for corner, value in worst.items()]
+    return "\n".join(lines) + "\n"
+
+
 POWERUP_BENCH = deck.PROJECT / "benches" / "powerup.sp"
 POWERUP_STOP = 80e-6
 POWERUP_STEP = 1e-6
@@ -438,6 +478,7 @@ RECORDS_BY_NAME = {
     "crossings": ("crossings.txt", crossings),
     "pfd": ("pfd_corners.txt", pfd_corners),
     "powerup": ("powerup_window.txt", powerup_window),
+    "otacrossings": ("ota_crossings.txt", ota_crossings),
 }
 
 

@@ -8,7 +8,10 @@ Rfb 0 FB 50
 VSMU SMU 0 1.5
 RSMU SMU VCTRL 10
 
-.options method=gear reltol=1e-4
+* a 1 tohm shunt on every node, as in the netcharge bench: without it the point at 0.89 V of one
+* mismatch sample at slow (seed 4) found no operating point, where the gate filter's rppd
+* resistors left their voltage range in the newton steps; it moves each reading by picoamperes
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 save i(vsmu)
 dc VSMU 0.6 2.4 0.05

@@ -94,6 +94,7 @@ cp_core is drawn by layout/cp_core.py from the kit's PCells: the UP master, the 
 | `make pfd` | runs the cp_pfd block bench at typ, slow and fast, over ten mismatch samples at typ, and its zero-offset part at the crossings (doc/records/pfd_corners.txt) |
 | `make acquisition` | runs the lock bench from VCTRL 0.6 V and 2.4 V with the first FB edge 0.75 of a period late, at typ and slow (doc/records/acquisition.txt) |
 | `make netcharge-samples` | runs the netcharge bench on fixed-seed mismatch samples at typ and slow, 20 of each unless `RECORD_SAMPLES` says otherwise (doc/records/netcharge_samples.txt) |
+| `make ota-crossings` | runs the OTA bench at VCTRL 0.6, 1.5 and 2.4 V at the locked corners and at the crossings, and records the offset, DC loop gain and phase margin (doc/records/ota_crossings.txt) |
 | `make powerup-window` | runs the powerup step with the clocks running to 80 us at typ and slow, and records the worst abs(VX - VCTRL) and the settle time of the VDD current (doc/records/powerup_window.txt) |
 
 The record targets run on the schematic of every block, with `RECORD_JOBS` ngspice runs at once (4 by default). `.ci/run` installs pytest and numpy and runs `make check`, with an empty HOME if need be.
