@@ -265,4 +265,9 @@ Record runs beside a sign-off run
 
 The record targets were started beside clean-clone sign-off runs at the lowest priority. The netcharge samples, and the netcharge runs of the crossings record, then ran past the bench's 45-minute time-out, which counts wall-clock time, although each needs about 15 minutes of one thread, and the acquisition runs at the slow corner could not end in the time left. All three records were stopped and stand in signoff/pending. Raising the records to a priority near the sign-off run's made the slow linearity run of that sign-off run pass its own 30-minute time-out instead; the linearity bench now has an hour, as the lock bench has. The records are best run on a machine that is doing nothing else.
 
-The first run of ``make powerup-window`` ran both 80 us transients (about 40 and 55 minutes of one thread at typ and slow) and then failed both corners: the deck wrote its trace without ``wr_singlescale`` and ``wr_vecnames``, so the file had no header and a time column before every vector, and the reader refused it. The record now sets both before ``wrdata``, and a trace that ends before the late window is refused with its own message instead of a numpy error. The record has not been run again.
+The first run of ``make powerup-window`` ran both 80 us transients (about 40 and 55 minutes of one thread at typ and slow) and then failed both corners: the deck wrote its trace without ``wr_singlescale`` and ``wr_vecnames``, so the file had no header and a time column before every vector, and the reader refused it. The record now sets both before ``wrdata``, and a trace that ends before the late window is refused with its own message instead of a numpy error. Run again on an otherwise idle machine, it gave both corners (doc/records/powerup_window.txt).
+
+Sweep without an operating point in one mismatch sample
+-------------------------------------------------------
+
+The netcharge samples, run again on an otherwise idle machine with the keeper and the OTA handover, failed one sample of forty: at the slow corner, seed 4, the sweep bench that the netcharge bench runs after the trim stopped at VCTRL = 0.89 V with no operating point, with every integration fallback. The points up to 0.885 V converged and moved smoothly; at 0.889, 0.890, 0.891 and 0.895 V a fresh operating point failed as well, and at 0.8899, 0.8925 and 0.9 V it converged, so no bias point is singular. ngspice warned that the voltage across the gate filter's rppd resistors went past the model's range during the Newton steps. With ``rshunt=1e12``, as the netcharge bench already had for the same kind of failure, the sweep of that sample converged from 0.6 to 2.4 V (scratch run), and the sweep bench now sets it. The record was then run again from the start on the mended bench, together with the crossings record, which runs the same sweep.
