@@ -113,13 +113,15 @@ The first whole-path circuits were read again as a designer would, with two shor
      - The PFD's UP/DN delay mismatch was 6.4 ps sigma in a 10-seed run, against 10 ps of skew in the net-charge budget, and netcharge runs nominal only.
      - risks net_charge
      - The edge-triggered PFD first gave 26.5 ps sigma of UP width minus DN width in ten block-bench samples, because its slow reset edge turned threshold mismatch into timing. Its reset delay now sits in a NAND stack followed by an inverter that gives both clear devices a sharp edge, which gives 6.81 ps. The netcharge bench, which each sample runs after its own trim, carries a 1 Tohm node shunt, without which one slow sample found no operating point.
-     - make pfd (doc/records/pfd_corners.txt); make netcharge-samples (doc/records/netcharge_samples.txt, schematic): 20 samples at typ and slow, worst 10.57 fC at typ and 11.01 fC at slow against the 15 fC design aim and the specification's 30 fC
+     - make pfd (doc/records/pfd_corners.txt); make netcharge-samples (doc/records/netcharge_samples.txt, schematic): 20 samples at typ and slow, worst 10.08 fC at typ and 9.00 fC at slow against the 15 fC design aim and the specification's 30 fC (run again with the PFD keeper and the OTA handover; 10.57 and 11.01 fC before)
 
 Each block's shortest bench was also run at the crossings of the specification's ranges that no locked corner holds (``make crossings``, doc/records/crossings.txt, schematic): ff at 105 C with 3.0 V and 1.08 V, ss at 105 C with 3.6 V and 1.32 V, sf and fs at -40 C and 105 C with 3.0 V and 1.08 V, and the passives against the transistors (ff with res and cap wcs, ss with bcs). The PFD block bench ran at the same crossings while it was designed.
 
 The first run found two failures, both in the benches rather than the circuits. At sf, -40 C, 3.0 V the start-up bench never brought VX within 10 mV of VCTRL, because VCTRL had discharged to about 60 mV through the PMOS drain junctions while VDD was at 0 V. The tester force on VCTRL now ramps with the supplies, and that crossing settles in 45.1 us. The range bench stalled with "timestep too small" at a test-mode change at ff and sf, 105 C, 3.0 V. It then integrated with first-order Gear, and read 0.63 % and 0.71 % there; it now reads each current as an operating point.
 
 A run on the NAND-reset PFD with both bench repairs lost only the OTA reading at ff, 105 C, 3.0 V, whose operating point failed as at the fast corner (doc/design_notes.rst). The run after the OTA bench got its shunt failed nowhere, and so did the last run, with the range currents read as operating points and the netcharge bench added at every crossing (the record as committed). There the OTA margin is 74.4 degrees at worst, the noise 23.8 pA/rtHz, the trim residual 0.16 %, the range current 0.83 %, the start-up 48.7 us and the net charge 9.07 fC (ff with res and cap wcs). The PFD block bench gives 12.2 ps of UP/UPB skew at sf, 105 C, 3.0 V (12.05 ps with the NOR reset), against 10 ps of skew in the net-charge budget; the whole-path net charge at that crossing is 1.84 fC. The skew stands open in signoff/pending.
+
+The record was run again with the PFD keeper of DR-16, the OTA handover of DR-17 and the sweep bench at every crossing. No run failed. The OTA margin is 74.1 degrees at worst, the noise 23.8 pA/rtHz, the trim residual 0.16 %, the range current 0.83 %, the start-up 48.7 us and the net charge 8.79 fC (ff with res and cap wcs). The sweep gives 3.44 % of UP/DN mismatch at 2.4 V at fs, 105 C, 3.0 V, over the specification's 3 %, because the core's UP cascode leaves saturation there (DR-17); this stands open in signoff/pending as core-headroom-hot-top, with the OTA offsets of ``make ota-crossings`` (doc/records/ota_crossings.txt).
 
 Review of the drawn core
 ------------------------

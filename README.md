@@ -66,11 +66,11 @@ The spur is the net charge as an impulse train into the filter impedance at fref
 
 The record targets run on the schematic of every block. `make pfd` (doc/records/pfd_corners.txt) gives the PFD with its keeper at 0.48, 0.73 and 0.38 ns of full-current overlap and 0.86, 5.40 and 3.58 ps of UP/UPB skew at typ, slow and fast, with no truth-table error and 450, 244 and 677 mV of static margin. At the crossings of the specification's ranges the skew is at most 10.08 ps (fs, -40 C, 3.0 V), against the 10 ps skew share of the net-charge budget, which stands in signoff/pending. Over ten mismatch samples at typ the UP minus DN width has a sigma of 4.77 ps; its mean of +7.1 ps follows the order in which the two halves are instantiated and not the circuit (doc/design_notes.rst).
 
-The whole-path records were not completed on the new PFD and OTA. `make netcharge-samples`, `make crossings` and `make acquisition` were started beside the clean-clone runs at the lowest priority, and their netcharge runs ran past the bench's 45-minute wall-clock time-out, so all three were stopped. doc/records/netcharge_samples.txt, crossings.txt and acquisition.txt therefore still hold the runs on the previous cells (worst net charge over 20 samples 10.6 fC at typ and 11.0 fC at slow; acquisition from 0.6 V and 2.4 V in 14.0 and 12.5 us at typ and 28.6 and 17.7 us at slow), and each stands in signoff/pending. Four typical samples of the interrupted netcharge run gave -1.69, -1.40, -4.19 and -0.14 fC (seeds 1 to 4). `make powerup-window` runs the powerup step to 80 us at typ and slow. Its first run completed both transients, but its trace was written without a header and the record refused it, so doc/records/powerup_window.txt is not made yet; the header is now written, and the record stands in signoff/pending.
+The whole-path records were run again on the new PFD and OTA on an otherwise idle machine, all on the schematic of every block. Over 20 fixed-seed mismatch samples, each trimmed first, the net charge per cycle at zero phase error is at most 10.08 fC at typ (mean -3.93, sigma 2.49 fC) and 9.00 fC at slow (mean -0.34, sigma 4.28 fC), against the 15 fC design aim and the specification's 30 fC (`make netcharge-samples`, doc/records/netcharge_samples.txt). Its first run lost one slow sample, whose sweep found no operating point at 0.89 V; the sweep bench now carries the same 1 Tohm node shunt as the netcharge bench, and the record was run again whole (doc/design_notes.rst). With the first FB edge 0.75 of a period late, the loop locks from VCTRL = 0.6 V and 2.4 V in 9.36 and 15.10 us at typ and 16.32 and 20.60 us at slow (`make acquisition`, doc/records/acquisition.txt). After the RANGE step from 0 to 4 with the clocks running, VX leaves VCTRL by at most 95.4 mV at typ and 64.3 mV at slow in the first microseconds and by at most 2.3 and 1.9 mV from 10 us on, and the VDD current, averaged over each reference period, settles within 2 % of its final 1000 and 989 uA after 42.7 and 45.9 us (`make powerup-window`, doc/records/powerup_window.txt). At the eight crossings no run failed (`make crossings`, doc/records/crossings.txt): the trim residual is at most 0.16 %, the noise 23.8 pA/rtHz, the start-up 48.7 us and the net charge 8.79 fC (ff with res and cap wcs), but the sweep gives 3.44 % of UP/DN mismatch at 2.4 V at fs, 105 C, 3.0 V (1.58 % at sf, 105 C), over the specification's 3 %. The OTA record (`make ota-crossings`, doc/records/ota_crossings.txt) gives an offset of at most 1.42 mV at the locked corners on the schematic core, and -7.95 mV at fs, 105 C, 3.0 V at 2.4 V.
 
 The range code sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt). The trim step is 6.24 uA, 1.56 % of the nominal current, with a DNL under 0.001 LSB, and code 8 gives the DN current within 0.15 % (doc/records/trim_codes.txt, typ). At RANGE 7 and the slow corner the current stays within 1 % of its value at 1.5 V from 0.59 to 2.06 V (doc/records/range7_slow.txt). These three were made on the previous PFD and OTA and were not run again, because their readings are operating points in the single-source test modes, where neither the flip-flops nor the OTA carry the pump current.
 
-At 105 C and VDD = 3.0 V the core's UP cascode leaves saturation at VCTRL = 2.4 V, because the source, the cascode and the VX steering switch need more than the 0.6 V left. With the core as load the OTA then holds VX only within -7.95 mV of VCTRL at fs, and the sweep bench gives 3.44 % of mismatch at 2.4 V there (scratch runs, schematic), against the specification's 3 %. The locked corners meet both rows, and the repair, wider steering switches in the drawn core, stands open in signoff/pending.
+At 105 C and VDD = 3.0 V the core's UP cascode leaves saturation at VCTRL = 2.4 V, because the source, the cascode and the VX steering switch need more than the 0.6 V left. With the core as load the OTA then holds VX only within -7.95 mV of VCTRL at fs, and the sweep bench gives 3.44 % of mismatch at 2.4 V there (doc/records/ota_crossings.txt and crossings.txt, schematic), against the specification's 3 %. The locked corners meet both rows, and the repair, wider steering switches in the drawn core, stands open in signoff/pending.
 
 ## Layout
 
