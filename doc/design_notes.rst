@@ -263,7 +263,7 @@ The switch alone did not mend the run. In the next clean-clone run the slow lock
 Record runs beside a sign-off run
 ---------------------------------
 
-The record targets were started beside clean-clone sign-off runs at the lowest priority. The netcharge samples, and the netcharge runs of the crossings record, then ran past the bench's 45-minute time-out, which counts wall-clock time, although each needs about 15 minutes of one thread, and the acquisition runs at the slow corner could not end in the time left. All three records were stopped and stand in signoff/pending. Raising the records to a priority near the sign-off run's made the slow linearity run of that sign-off run pass its own 30-minute time-out instead; the linearity bench now has an hour, as the lock bench has. The records are best run on a machine that is doing nothing else.
+The record targets were started beside clean-clone sign-off runs at the lowest priority. The netcharge samples, and the netcharge runs of the crossings record, then ran past the bench's 45-minute time-out, which counts wall-clock time, although each needs about 15 minutes of one thread, and the acquisition runs at the slow corner could not end in the time left. All three records were stopped and stand in signoff/pending. Raising the records to a priority near the sign-off run's made the slow linearity run of that sign-off run pass its own 30-minute time-out instead; the linearity bench now has an hour, as the lock bench has. The records are best run on a machine that is doing nothing else. A pytest run on the fully loaded machine failed the ngspice session's time-out case, because the session's start-up counted against the one-second limit meant for the transient; the case now gives the start-up a minute and sets one second before the transient.
 
 The first run of ``make powerup-window`` ran both 80 us transients (about 40 and 55 minutes of one thread at typ and slow) and then failed both corners: the deck wrote its trace without ``wr_singlescale`` and ``wr_vecnames``, so the file had no header and a time column before every vector, and the reader refused it. The record now sets both before ``wrdata``, and a trace that ends before the late window is refused with its own message instead of a numpy error. Run again on an otherwise idle machine, it gave both corners (doc/records/powerup_window.txt).
 

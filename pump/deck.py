@@ -18,33 +18,41 @@ class DeckError(ValueError):
     pass
 
 
-def at_trim_condition(header_text):
-    lines = header_text.splitlines()
-    replacements = {"temp": f".temp {TRIM_TEMP}", "vdd": f".param vdd={TRIM_VDD}", "vddl": f".param vddl={TRIM_VDDL}"}
-    found = {name: [] for name in replacements}
-
+def set_params(text, values, what="header"):
+    """text with the one .param line that sets each named parameter set to its new value; a name set on
+    no line, on two lines, or beside other parameters on its line is refused."""
+    lines = text.splitlines()
+    found = {name.lower(): [] for name in values}
     for index, line in enumerate(lines):
-        if TEMP_LINE.match(line):
-            found["temp"].append(index)
-            continue
         param = PARAM_LINE.match(line)
         if not param:
             continue
         names = [name.lower() for name in ASSIGNMENT.findall(param[1])]
-        for name in ("vdd", "vddl"):
+        for name in found:
             if name in names:
                 if len(names) > 1:
-                    raise DeckError(f"header line {index + 1} sets {name} beside other parameters: {line.strip()!r}")
+                    raise DeckError(f"{what} line {index + 1} sets {name} beside other parameters: {line.strip()!r}")
                 found[name].append(index)
 
-    for name, where in found.items():
-        what = ".temp" if name == "temp" else f".param {name}"
+    for name, value in values.items():
+        where = found[name.lower()]
         if not where:
-            raise DeckError(f"header has no {what} line")
+            raise DeckError(f"{what} has no .param {name} line")
         if len(where) > 1:
-            raise DeckError(f"header has {len(where)} {what} lines (lines {', '.join(str(i + 1) for i in where)})")
-        lines[where[0]] = replacements[name]
+            raise DeckError(f"{what} has {len(where)} .param {name} lines (lines {', '.join(str(i + 1) for i in where)})")
+        lines[where[0]] = f".param {name}={value}"
     return "\n".join(lines) + "\n"
+
+
+def at_trim_condition(header_text):
+    lines = header_text.splitlines()
+    temps = [index for index, line in enumerate(lines) if TEMP_LINE.match(line)]
+    if not temps:
+        raise DeckError("header has no .temp line")
+    if len(temps) > 1:
+        raise DeckError(f"header has {len(temps)} .temp lines (lines {', '.join(str(i + 1) for i in temps)})")
+    lines[temps[0]] = f".temp {TRIM_TEMP}"
+    return set_params("\n".join(lines), {"vdd": TRIM_VDD, "vddl": TRIM_VDDL})
 
 
 def compose(header_text, netlist_path, top_path, body_text, title="* cplf command bench"):

@@ -221,17 +221,6 @@ def batch_result(job, path, folder):
         return job, None, str(error).splitlines()[0]
 
 
-def with_params(body, params):
-    """The deck body with each named .param line set to a value of its own."""
-    lines = body.splitlines()
-    for key, value in params.items():
-        found = [index for index, line in enumerate(lines) if line.startswith(f".param {key}=")]
-        if len(found) != 1:
-            raise deck.DeckError(f"the deck has {len(found)} lines '.param {key}=', where one was expected")
-        lines[found[0]] = f".param {key}={value}"
-    return "\n".join(lines)
-
-
 def plain_deck(job):
     """One run of a plain deck of benches/ at a corner of its own, the blocks as schematics, with the
     deck's own .param values where the job gives others."""
@@ -239,7 +228,9 @@ def plain_deck(job):
     with tempfile.TemporaryDirectory(prefix=f"records-{name}-") as folder:
         header, _ = corner_header(corner)
         title, *rest = (deck.PROJECT / "benches" / f"{name}.sp").read_text().splitlines()
-        body = with_params("\n".join(rest), params[0] if params else {})
+        body = "\n".join(rest)
+        if params:
+            body = deck.set_params(body, params[0], what=f"benches/{name}.sp")
         body = body.replace(".include spice/", f".include {deck.PROJECT}/spice/")
         body = body.replace(".include benches/", f".include {deck.PROJECT}/benches/")
         path = Path(folder, f"{name}.sp")

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from pump import deck
-from pump.deck import DeckError, at_trim_condition, compose
+from pump.deck import DeckError, at_trim_condition, compose, set_params
 
 SLOW_HEADER = """.lib /pdk/models/cornerMOShv.lib mos_ss_mismatch
 .lib /pdk/models/cornerRES.lib res_wcs_mismatch
@@ -122,3 +122,19 @@ def test_signoff_file_absent(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
     with pytest.raises(DeckError, match="does not exist"):
         deck.signoff_header()
+
+
+def test_set_params_sets_the_named_line_only():
+    body = "title line\n.PARAM  vctrl = 1.5\n.param other=2\nVsmu SMU 0 {vctrl}"
+    assert set_params(body, {"vctrl": 2.4}, what="deck").splitlines() == [
+        "title line", ".param vctrl=2.4", ".param other=2", "Vsmu SMU 0 {vctrl}"]
+
+
+@pytest.mark.parametrize("body, message", [
+    ("no such line", "deck has no .param vctrl line"),
+    (".param vctrl=1.5\n.param vctrl=0.6", "deck has 2 .param vctrl lines"),
+    (".param vctrl=1.5 other=2", "beside other parameters"),
+])
+def test_set_params_refuses_a_missing_repeated_or_shared_line(body, message):
+    with pytest.raises(DeckError, match=message):
+        set_params(body, {"vctrl": 2.4}, what="deck")

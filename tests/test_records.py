@@ -43,15 +43,3 @@ def test_powerup_window_figures_refuse_a_trace_that_ends_before_the_late_window(
     with pytest.raises(bench.measure.MeasureError):
         records.powerup_window_figures(short)
 
-
-def test_with_params_sets_the_named_line_only():
-    body = "title line\n.param vctrl=1.5\n.param other=2\nVsmu SMU 0 {vctrl}"
-    assert records.with_params(body, {"vctrl": 2.4}).splitlines() == [
-        "title line", ".param vctrl=2.4", ".param other=2", "Vsmu SMU 0 {vctrl}"]
-    assert records.with_params(body, {}) == body
-
-
-@pytest.mark.parametrize("body", ["no such line", ".param vctrl=1.5\n.param vctrl=0.6"])
-def test_with_params_refuses_a_missing_or_repeated_line(body):
-    with pytest.raises(records.deck.DeckError):
-        records.with_params(body, {"vctrl": 2.4})
