@@ -20,7 +20,7 @@ luff-pump is a trimmed charge pump and loop filter hard macro for the 1.571 GHz 
 
 ## Results
 
-Every figure in the table below comes from one clean-clone run of `.ci/run` (`signoff run signoff/cplf.toml` and `signoff run signoff/cp_core.toml`, commit 745e41e) on an otherwise idle machine, which took 30.0 minutes on 8 threads, 27.6 of them in the cplf rows. The slow linearity run took 21 minutes of it and the slow lock run 17 with its trim; every figure read the same, to the digits shown, as in the earlier run of 04cc2fd on the same circuits; the slow sweep moved from 0.6786 to 0.6774 % with the sweep bench's new node shunt. The transistor rows simulate the extracted cp_core (Magic, capacitance only, with its parallel units merged back into one device each) and the schematics of the other blocks. The model rows come from the Python model, fitted at each corner to block simulations of the same run. Trim rows hold 20 fixed-seed mismatch samples at each process, and the other rows are nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistor and capacitor wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs).
+Every figure in the table below comes from one clean-clone run of `.ci/run` (`signoff run signoff/cplf.toml` and `signoff run signoff/cp_core.toml`, commit 745e41e) on an otherwise idle machine, which took 30.0 minutes on 8 threads, 27.6 of them in the cplf rows; a second clean-clone run, of 665d6ed (a change of the record code and the docs only), took 27.5 minutes and gave the same figures. The slow linearity run took 21 minutes of it and the slow lock run 17 with its trim; every figure read the same, to the digits shown, as in the earlier run of 04cc2fd on the same circuits; the slow sweep moved from 0.6786 to 0.6774 % with the sweep bench's new node shunt. The transistor rows simulate the extracted cp_core (Magic, capacitance only, with its parallel units merged back into one device each) and the schematics of the other blocks. The model rows come from the Python model, fitted at each corner to block simulations of the same run. Trim rows hold 20 fixed-seed mismatch samples at each process, and the other rows are nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistor and capacitor wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs).
 
 | Row | Limit | typ | slow | fast | Bench and netlist |
 |---|---|---|---|---|---|
