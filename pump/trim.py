@@ -10,6 +10,16 @@ MIDDLE = 8
 LOWEST = 0
 HIGHEST = 15
 
+RANGE_CODE = 4
+MODES = {"up": (1, 0), "dn": (0, 1)}
+
+# register port of cp_ctrl
+CONTROL = 0
+STATUS = 1
+PINS = 2
+APPLIED = 0x1
+STATUS_POLLS = 16
+
 DRIFT_LIMIT = 0.0005
 RETRIES = 2
 RANGE_LIMIT = 0.25
@@ -75,9 +85,38 @@ def mismatch_pct(iup, idn, nominal=NOMINAL):
     return abs(iup - idn) / nominal * 100
 
 
-def settled_reading(tester, mode, code, nominal, log):
+def control_word(range_code, code, tm_up=0, tm_dn=0):
+    return tm_dn << 9 | tm_up << 8 | code << 4 | range_code
+
+
+def word_fields(word):
+    return {"range": word & 0x7, "trim": word >> 4 & 0xF, "tm_up": word >> 8 & 1, "tm_dn": word >> 9 & 1}
+
+
+def apply_word(tester, word):
+    # cp_ctrl moves a word to the pins on a REF falling edge, so REF runs during every write
+    tester.clock(True)
+    tester.write(CONTROL, word)
+    for _ in range(STATUS_POLLS):
+        if tester.read(STATUS) & APPLIED:
+            break
+    else:
+        tester.clock(False)
+        raise TrimError(f"the word {word:#05x} did not reach the pins after {STATUS_POLLS} status reads "
+                        "with REF running; nothing was measured")
+    pins = tester.read(PINS)
+    tester.clock(False)
+
+    if pins != word:
+        raise TrimError(f"status shows the word applied, but the pins hold {pins:#05x} after a write of "
+                        f"{word:#05x}; nothing was measured")
+
+
+def settled_reading(tester, mode, code, nominal, log, range_code=RANGE_CODE):
+    apply_word(tester, control_word(range_code, code, *MODES[mode]))
+
     for _ in range(1 + RETRIES):
-        reading = tester.read(mode, code)
+        reading = tester.measure()
         log.append(Measurement(mode, code, reading))
 
         # a drifting reading is taken again before its level is judged, and nan counts as drifting
@@ -114,35 +153,104 @@ def run_trim(tester, nominal=NOMINAL):
     return TrimResult(code, idn, iup, mismatch_pct(iup, idn, nominal), tuple(log))
 
 
+class PortDie:
+    """A die behind cp_ctrl whose UP current is (56 + TRIM) / 64 of 400 uA times up_gain and DN 400 uA times
+    dn_gain. A word reaches the pins once REF runs after its write."""
+
+    def __init__(self, up_gain=1.0, dn_gain=1.0):
+        self.up_gain = up_gain
+        self.dn_gain = dn_gain
+        self.running = False
+        self.written = control_word(0, MIDDLE)
+        self.pins = self.written
+        self.writes = []
+
+    def clock(self, running):
+        self.running = running
+        if running:
+            self.pins = self.written
+
+    def write(self, address, value):
+        if address == CONTROL:
+            self.written = value
+            self.writes.append(value)
+            if self.running:
+                self.pins = value
+
+    def read(self, address):
+        return {CONTROL: self.written, STATUS: int(self.pins == self.written), PINS: self.pins}.get(address, 0)
+
+    def measure(self):
+        fields = word_fields(self.pins)
+        scale = fields["range"] / RANGE_CODE * NOMINAL
+        if (fields["tm_up"], fields["tm_dn"]) == MODES["dn"]:
+            return Reading(scale * self.dn_gain, 0.0)
+        if (fields["tm_up"], fields["tm_dn"]) == MODES["up"]:
+            return Reading(scale * self.up_gain * (56 + fields["trim"]) / 64, 0.0)
+        return Reading(0.0, 0.0)
+
+
+def procedure_writes(up_gain=0.97):
+    """CONTROL words that the procedure writes, in order, for a die whose UP source is up_gain of nominal."""
+    die = PortDie(up_gain)
+    run_trim(die)
+    return list(die.writes)
+
+
 class SimTester:
-    """Feeds every pin from the PULSE source V<pin> and reads the current into VSMU, which holds VCTRL."""
+    """Stands in for cp_ctrl and the tester in one ngspice run: a word written while REF runs is driven onto
+    the pins from the PULSE sources V<pin>, and a reading is the current into VSMU, which holds VCTRL."""
 
-    MODES = {"up": (1, 0), "dn": (0, 1)}
-
-    def __init__(self, session, vddl=1.2, range_code=4):
+    def __init__(self, session, vddl=1.2, initial=control_word(RANGE_CODE, MIDDLE)):
         self.session = session
         self.vddl = vddl
-        self.range_code = range_code
-        self.state = self.levels(0, 0, MIDDLE)
+        self.running = False
+        self.written = initial
+        self.pins = self.written
+        self.state = self.levels(self.pins)
         self.before = None
         self.repeats = 0
         self.step_retries = 0
 
-    def levels(self, tm_up, tm_dn, code):
-        pins = {"TM_UP": tm_up, "TM_DN": tm_dn}
-        pins |= {f"TRIM{bit}": code >> bit & 1 for bit in range(4)}
-        pins |= {f"RANGE{bit}": self.range_code >> bit & 1 for bit in range(3)}
+    @staticmethod
+    def levels(word):
+        fields = word_fields(word)
+        pins = {"TM_UP": fields["tm_up"], "TM_DN": fields["tm_dn"]}
+        pins |= {f"TRIM{bit}": fields["trim"] >> bit & 1 for bit in range(4)}
+        pins |= {f"RANGE{bit}": fields["range"] >> bit & 1 for bit in range(3)}
         return pins
 
-    def read(self, mode, code):
-        """A second call for the same mode and code takes that reading again, 40 us later."""
-        if mode not in self.MODES or not LOWEST <= code <= HIGHEST:
-            raise ValueError(f"no reading {mode!r} at TRIM={code}")
-        target = self.levels(*self.MODES[mode], code)
+    def clock(self, running):
+        self.running = running
+        if running:
+            self.pins = self.written
+
+    def write(self, address, value):
+        if address != CONTROL:
+            raise ValueError(f"register {address} cannot be written")
+        if not 0 <= value < 1 << 10:
+            raise ValueError(f"no CONTROL word {value:#x}")
+        self.written = value
+        if self.running:
+            self.pins = value
+
+    def read(self, address):
+        return {CONTROL: self.written, STATUS: int(self.pins == self.written), PINS: self.pins}[address]
+
+    def measure(self):
+        """A second reading with the pins unchanged takes the same transient on, 40 us later."""
+        if self.running:
+            raise TrimError("REF still runs; the readings are taken with the clocks held")
+        target = self.levels(self.pins)
         if target == self.state and self.before is not None:
             self.repeats += 1
         else:
             self.before, self.state, self.repeats = self.state, target, 0
+        fields = word_fields(self.pins)
+        mode = {MODES["up"]: "up", MODES["dn"]: "dn"}.get((fields["tm_up"], fields["tm_dn"]))
+        if mode is None:
+            raise TrimError(f"the pins hold {self.pins:#05x}, which is neither UP-only nor DN-only")
+        code = fields["trim"]
 
         for pin, level in self.state.items():
             before, after = self.before[pin] * self.vddl, level * self.vddl

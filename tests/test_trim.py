@@ -10,25 +10,61 @@ U = 1e-6
 
 
 class FakeDie:
-    """UP follows (56 + TRIM) / 64 of 400 uA times up_gain, DN is 400 uA times dn_gain."""
+    """A die behind cp_ctrl's port. UP follows (56 + TRIM) / 64 of 400 uA times up_gain, DN is 400 uA times dn_gain.
+    acknowledges=False never moves a word to the pins, and stale=True shows every word applied but keeps the old
+    one on the pins."""
 
-    def __init__(self, up_gain=1.0, dn_gain=1.0, drifts=None, currents=None):
+    def __init__(self, up_gain=1.0, dn_gain=1.0, drifts=None, currents=None, acknowledges=True, stale=False):
         self.up_gain = up_gain
         self.dn_gain = dn_gain
         self.drifts = {key: list(values) for key, values in (drifts or {}).items()}
         self.currents = currents or {}
+        self.acknowledges = acknowledges
+        self.stale = stale
+        self.running = False
+        self.written = trim.control_word(0, 8)
+        self.pins = self.written
         self.calls = []
+        self.writes = []
+        self.clocked_readings = 0
 
-    def read(self, mode, code):
+    def clock(self, running):
+        self.running = running
+
+    def write(self, address, value):
+        assert address == trim.CONTROL
+        self.writes.append((value, self.running))
+        self.written = value
+        if self.running and self.acknowledges and not self.stale:
+            self.pins = value
+
+    def read(self, address):
+        if address == trim.STATUS:
+            return int(self.stale or self.pins == self.written)
+        return {trim.CONTROL: self.written, trim.PINS: self.pins}[address]
+
+    def measure(self):
+        self.clocked_readings += self.running
+        fields = trim.word_fields(self.pins)
+        mode = {(1, 0): "up", (0, 1): "dn"}.get((fields["tm_up"], fields["tm_dn"]), "none")
+        code = fields["trim"]
         self.calls.append((mode, code))
         if (mode, code) in self.currents:
             current = self.currents[mode, code]
         elif mode == "dn":
             current = 400 * U * self.dn_gain
-        else:
+        elif mode == "up":
             current = 400 * U * self.up_gain * (56 + code) / 64
+        else:
+            current = 0.0
+        current *= fields["range"] / 4
         queue = self.drifts.get((mode, code), [])
         return Reading(current, queue.pop(0) if queue else 0.0)
+
+
+def take_reading(tester, mode, code):
+    trim.apply_word(tester, trim.control_word(4, code, *trim.MODES[mode]))
+    return tester.measure()
 
 
 # first estimate
@@ -125,6 +161,56 @@ def test_trim_scales_step_with_nominal():
     assert run_trim(die, nominal=100 * U).code == 12
 
 
+# writes through cp_ctrl's port
+
+def test_every_write_has_ref_running_and_readings_have_it_held():
+    die = FakeDie(up_gain=0.97)
+    result = run_trim(die)
+
+    assert [word for word, _ in die.writes] == [0x284, 0x184, 0x194, 0x1A4, 0x1B4]
+    assert all(running for _, running in die.writes)
+    assert die.clocked_readings == 0
+    assert die.calls == [("dn", 8), ("up", 8), ("up", 9), ("up", 10), ("up", 11)]
+    assert result.code == 10
+
+
+def test_procedure_writes_are_the_words_of_a_trim():
+    assert trim.procedure_writes(0.97) == [0x284, 0x184, 0x194, 0x1A4, 0x1B4]
+    assert trim.procedure_writes(1.0) == [0x284, 0x184, 0x174, 0x194]
+
+
+def test_control_word_fields():
+    word = trim.control_word(7, 11, tm_up=1, tm_dn=0)
+    assert word == 0x1B7
+    assert trim.word_fields(word) == {"range": 7, "trim": 11, "tm_up": 1, "tm_dn": 0}
+
+
+def test_tester_that_never_acknowledges_is_refused_before_any_reading():
+    die = FakeDie(acknowledges=False)
+    with pytest.raises(TrimError, match="did not reach the pins"):
+        run_trim(die)
+    assert die.calls == []
+    assert not die.running
+
+
+def test_tester_that_acknowledges_with_the_old_word_is_refused():
+    die = FakeDie(stale=True)
+    with pytest.raises(TrimError, match="pins hold 0x080"):
+        run_trim(die)
+    assert die.calls == []
+
+
+def test_write_with_ref_stopped_is_refused_by_the_procedure():
+    class NoClock(FakeDie):
+        def clock(self, running):
+            self.running = False
+
+    die = NoClock()
+    with pytest.raises(TrimError, match="did not reach the pins"):
+        run_trim(die)
+    assert die.calls == []
+
+
 # refused readings
 
 def test_drifting_reading_is_taken_again():
@@ -205,7 +291,7 @@ def test_sim_tester_moves_pins_and_retakes_later():
     session = ScriptedSession(mean=-404 * U, first=-403.9 * U, last=-404.1 * U)
     tester = trim.SimTester(session, vddl=1.2)
 
-    reading = tester.read("dn", 8)
+    reading = take_reading(tester, "dn", 8)
     assert reading.current == pytest.approx(404 * U)
     assert reading.drift == pytest.approx(0.2 / 404)
     assert session.take() == [
@@ -226,17 +312,17 @@ def test_sim_tester_moves_pins_and_retakes_later():
         "meas tran trim_last find i(VSMU) at=95u",
     ]
 
-    tester.read("dn", 8)
+    take_reading(tester, "dn", 8)
     commands = session.take()
     assert "alter @VTM_DN[pulse] = [ 0 1.2 5u 2n 2n 1 2 ]" in commands
     assert "tran 100n 135u 0 1u" in commands
     assert "meas tran trim_mean avg i(VSMU) from=125u to=135u" in commands
 
-    tester.read("dn", 8)
+    tester.measure()
     assert "tran 100n 175u 0 1u" in session.take()
 
     session.mean = session.first = session.last = 390 * U
-    tester.read("up", 9)
+    take_reading(tester, "up", 9)
     commands = session.take()
     assert commands[:4] == [
         "alter @VTM_UP[pulse] = [ 0 1.2 5u 2n 2n 1 2 ]",
@@ -250,12 +336,12 @@ def test_sim_tester_moves_pins_and_retakes_later():
 @pytest.mark.parametrize("mode, mean", [("up", -400 * U), ("dn", 400 * U), ("up", 0.0)])
 def test_sim_tester_refuses_current_in_wrong_direction(mode, mean):
     with pytest.raises(TrimError, match="i\\(VSMU\\)"):
-        trim.SimTester(ScriptedSession(mean)).read(mode, 8)
+        take_reading(trim.SimTester(ScriptedSession(mean)), mode, 8)
 
 
 def test_sim_tester_refuses_short_transient():
     with pytest.raises(TrimError, match="stopped at"):
-        trim.SimTester(ScriptedSession(400 * U, short=1e-6)).read("up", 8)
+        take_reading(trim.SimTester(ScriptedSession(400 * U, short=1e-6)), "up", 8)
 
 
 # stub die in ngspice
@@ -318,7 +404,7 @@ class StallingSession(ScriptedSession):
 def test_sim_tester_runs_a_stalled_transient_again_with_other_integration():
     session = StallingSession(mean=398 * U, stalls=2)
     tester = trim.SimTester(session, vddl=1.2)
-    reading = tester.read("up", 8)
+    reading = take_reading(tester, "up", 8)
     assert reading.current == pytest.approx(398 * U)
     commands = [command for command in session.take() if command.startswith(("tran ", "option "))]
     assert commands == ["tran 100n 95u 0 1u",
@@ -330,12 +416,12 @@ def test_sim_tester_runs_a_stalled_transient_again_with_other_integration():
 def test_sim_tester_gives_up_after_the_last_integration_setting():
     tester = trim.SimTester(StallingSession(mean=398 * U, stalls=3), vddl=1.2)
     with pytest.raises(ngspice.NgspiceError, match="Timestep too small"):
-        tester.read("up", 8)
+        take_reading(tester, "up", 8)
 
 
 def test_sim_tester_does_not_retry_other_failures():
     session = StallingSession(mean=398 * U, stalls=1, message="Error: unknown subckt")
     tester = trim.SimTester(session, vddl=1.2)
     with pytest.raises(ngspice.NgspiceError, match="unknown subckt"):
-        tester.read("up", 8)
+        take_reading(tester, "up", 8)
     assert [command for command in session.take() if command.startswith("tran ")] == ["tran 100n 95u 0 1u"]
