@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cplf.toml
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all trim lock test layout extract plot check range7 rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window ota-crossings clean
+.PHONY: all trim lock logic test layout extract plot check range7 rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window ota-crossings clean
 
 all: trim lock
 
@@ -12,6 +12,9 @@ trim:
 
 lock:
 	$(SIGNOFF) sim $(CONFIG) lock --corner typ
+
+logic:
+	SIGNOFF_DIR= $(PYTHON) -m pump.logicbench
 
 test:
 	$(PYTHON) -m pytest -q tests
