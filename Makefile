@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cplf.toml
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all trim lock test layout extract plot check range7 rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window ota-crossings clean
+.PHONY: all trim lock test layout extract plot check plots range7 rangespan currents rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window ota-crossings clean
 
 all: trim lock
 
@@ -36,6 +36,12 @@ range7:
 rangecodes:
 	$(PYTHON) -m pump.records rangecodes
 
+rangespan:
+	$(PYTHON) -m pump.records rangespan
+
+currents:
+	$(PYTHON) -m pump.records currents
+
 trimcodes:
 	$(PYTHON) -m pump.records trimcodes
 
@@ -56,6 +62,12 @@ powerup-window:
 
 ota-crossings:
 	$(PYTHON) -m pump.records otacrossings
+
+RUN ?= build/signoff/cplf
+LABEL ?=
+
+plots:
+	$(PYTHON) doc/plots.py $(RUN) --label "$(LABEL)"
 
 clean:
 	rm -rf build spec

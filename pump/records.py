@@ -3,6 +3,7 @@ import io
 import os
 import sys
 import tempfile
+import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -64,10 +65,14 @@ def blocks_file(folder):
     return path
 
 
-def run(folder, corner, name, **fields):
+def run(folder, corner, name, options="", **fields):
     header, vddl = corner_header(corner)
     text = deck.compose(header, blocks_file(folder), deck.top_file(), bench.body(name, VDDL=vddl, **fields),
                         title=f"* cplf {name} record at {corner}")
+    if options:
+        if "\n.control\n" not in text:
+            raise deck.DeckError(f"{name}.cir has no .control line to put {options!r} ahead of")
+        text = text.replace("\n.control\n", f"\n{options}\n.control\n", 1)
     path = Path(folder, f"{name}.sp")
     path.write_text(text)
     ngspice.write_spiceinit(folder)
@@ -135,6 +140,71 @@ def range_seven(folder):
     return "\n".join(lines) + "\n"
 
 
+CURRENT_POINTS = np.round(np.arange(0.6, 2.45, 0.1), 2)
+SPAN_CODES = range(1, 8)
+SPAN_CORNER = "slow"
+
+
+def range_tables(trace):
+    """VCTRL and current of the UP and the DN sweep that benches/command/range.cir writes."""
+    tables = {}
+    for mode in ("up", "dn"):
+        table = np.loadtxt(f"{trace}_{mode}.txt", skiprows=1, ndmin=2)
+        if table.shape[0] < 2 or table.shape[1] < 2:
+            raise bench.measure.MeasureError(f"{trace}_{mode}.txt holds no sweep")
+        tables[mode] = table[:, 0], table[:, 1]
+    return tables
+
+
+def point_name(mode, vctrl):
+    return f"{mode}_ua_at_{vctrl:.1f}".replace(".", "v")
+
+
+def trimmed_currents(folder):
+    """The die trimmed as in the trim bench, then the UP and the DN source alone swept over VCTRL at the
+    code found, the DC sweeps of benches/command/range.cir."""
+    result = bench.trim_die(folder)
+    trace = Path(folder, "range")
+    path = bench.corner_deck(folder, "range", TRACE=trace, VDDL=deck.signoff_variable("VDDL"),
+                             **bench.pin_levels(result.code, 1, 0))
+    bench.run_deck(path, folder)
+    for mode, (sweep, current) in range_tables(trace).items():
+        for vctrl in CURRENT_POINTS:
+            found = np.nonzero(np.isclose(sweep, vctrl, atol=1e-6))[0]
+            if found.size != 1:
+                raise bench.measure.MeasureError(f"the {mode} sweep has {found.size} points at {vctrl:.1f} V")
+            bench.say(f"{point_name(mode, vctrl)} = {current[found[0]] * 1e6:.4f}")
+    bench.say(f"code = {result.code}")
+    bench.say(f"trim_iup_ua = {result.iup * 1e6:.4f}")
+    bench.say(f"trim_idn_ua = {result.idn * 1e6:.4f}")
+
+
+RECORD_BENCHES = {"currents": trimmed_currents}
+
+
+# the 1 tohm node shunt of the sweep bench: without it the sweeps at RANGE 5 and 7 and slow found
+# no operating point (at 1.03 and 0.94 V), and the UP sweep at RANGE 2 stepped 1 % low below 0.97 V,
+# which it does not with the shunt; it moves each reading by picoamperes
+SPAN_OPTIONS = ".options rshunt=1e12"
+
+
+def range_sweep(job):
+    """The DC sweeps of benches/command/range.cir at one corner, TRIM 8 and one RANGE code, in a folder of
+    their own; returns the tables and the minutes taken."""
+    corner, code = job
+    start = time.monotonic()
+    vddl = {**CORNERS, **CROSSINGS}[corner][4]
+    with tempfile.TemporaryDirectory(prefix="records-range-") as folder:
+        trace = Path(folder, "range")
+        try:
+            run(folder, corner, "range", options=SPAN_OPTIONS, TRACE=trace,
+                **bench.pin_levels(8, 1, 0, high=vddl, range_code=code))
+            tables, failure = range_tables(trace), ""
+        except (ngspice.NgspiceError, deck.DeckError, bench.measure.MeasureError, OSError, ValueError) as error:
+            tables, failure = None, str(error).splitlines()[0]
+    return job, tables, failure, (time.monotonic() - start) / 60
+
+
 def command_bench(job):
     """One run of a command bench of pump.bench in a folder of its own, as signoff would start it."""
     corner, seed, name, options = job
@@ -147,10 +217,15 @@ def command_bench(job):
         printed = io.StringIO()
         try:
             with contextlib.redirect_stdout(printed):
-                bench.BENCHES_BY_NAME[name](Path(folder), **options)
+                {**bench.BENCHES_BY_NAME, **RECORD_BENCHES}[name](Path(folder), **options)
         except (bench.trim.TrimError, ngspice.NgspiceError, deck.DeckError, bench.measure.MeasureError) as error:
             return job, None, f"{type(error).__name__}: {error}"
         return job, ngspice.parse_figures(printed.getvalue()), ""
+
+
+def timed_command_bench(job):
+    start = time.monotonic()
+    return (*command_bench(job), (time.monotonic() - start) / 60)
 
 
 def run_all(jobs, run=command_bench, show=None):
@@ -170,6 +245,64 @@ def sample_line(job, figures, failure):
         return f"{corner:6}  {seed:4d}  failed: {failure}"
     return (f"{corner:6}  {seed:4d}  {figures['code']:4.0f}  {figures['signed_charge_fc']:+11.2f}"
             f"  {figures['vx_minus_vctrl_mv']:+15.3f}  {figures['up_minus_dn_ua']:+12.3f}")
+
+
+def pump_currents(folder):
+    jobs = [(corner, None, "currents", {}) for corner in CORNERS]
+    results = run_all(jobs, timed_command_bench,
+                      show=lambda job, figures, failure, minutes: f"{job[0]} {minutes:.1f} min {failure}")
+    lines = [
+        "UP and DN current against VCTRL at typ, slow and fast, RANGE 4, at the trim code found, schematic of every block",
+        "written by python3 -m pump.records currents (make currents): the trim of pump.bench at 27 C and 3.3 V on the",
+        "corner's process, then the UP-only and DN-only DC sweeps of benches/command/range.cir at the corner",
+        "corners: " + ", ".join(f"{name} ({process}, {vdd} V, {temp} C, res and cap {passive})"
+                                for name, (process, passive, temp, vdd, _) in CORNERS.items()),
+        "",
+        "corner  code  trim IUP (uA)  trim IDN (uA)  run (min)",
+    ]
+    found = {}
+    for (corner, *_), figures, failure, minutes in results:
+        if figures is None:
+            lines.append(f"{corner:6}  failed: {failure}")
+            continue
+        found[corner] = figures
+        lines.append(f"{corner:6}  {figures['code']:4.0f}  {figures['trim_iup_ua']:13.3f}  {figures['trim_idn_ua']:13.3f}"
+                     f"  {minutes:9.1f}")
+
+    lines += ["", "VCTRL (V)" + "".join(f"  {corner} IUP (uA)  {corner} IDN (uA)" for corner in found)]
+    for vctrl in CURRENT_POINTS:
+        row = "".join(f"  {figures[point_name('up', vctrl)]:{len(corner) + 9}.3f}"
+                      f"  {figures[point_name('dn', vctrl)]:{len(corner) + 9}.3f}" for corner, figures in found.items())
+        lines.append(f"{vctrl:9.1f}{row}")
+    return "\n".join(lines) + "\n"
+
+
+def range_span(folder):
+    results = run_all([(SPAN_CORNER, code) for code in SPAN_CODES], range_sweep,
+                      show=lambda job, tables, failure, minutes: f"RANGE {job[1]} {minutes:.1f} min {failure}")
+    process, passive, temp, vdd, _ = CORNERS[SPAN_CORNER]
+    lines = [
+        f"Usable VCTRL range at RANGE 1 to 7, trim code 8, {SPAN_CORNER} corner ({process}, {vdd} V, {temp} C, "
+        f"res and cap {passive}), schematic of every block",
+        "written by python3 -m pump.records rangespan (make rangespan), the UP-only and DN-only DC sweeps of "
+        "benches/command/range.cir",
+        "usable range: VCTRL over which the current stays within 1 % of its value at 1.5 V; the sweep runs from 0.3 "
+        "to 2.7 V, so 0.30 and 2.70 are the ends of the sweep",
+        "both: the part of the range that the UP and the DN source share; every node has the sweep bench's 1 Tohm shunt",
+        "",
+        "code  IUP at 1.5 V (uA)  UP from (V)  UP to (V)  IDN at 1.5 V (uA)  DN from (V)  DN to (V)"
+        "  both from (V)  both to (V)  run (min)",
+    ]
+    for (_, code), tables, failure, minutes in results:
+        if tables is None:
+            lines.append(f"{code:4d}  failed: {failure}")
+            continue
+        spans = {mode: usable_range(*tables[mode]) for mode in ("up", "dn")}
+        (up_low, up_high, up_reference), (dn_low, dn_high, dn_reference) = spans["up"], spans["dn"]
+        lines.append(f"{code:4d}  {up_reference * 1e6:17.1f}  {up_low:11.2f}  {up_high:9.2f}  {dn_reference * 1e6:17.1f}"
+                     f"  {dn_low:11.2f}  {dn_high:9.2f}  {max(up_low, dn_low):13.2f}  {min(up_high, dn_high):11.2f}"
+                     f"  {minutes:9.1f}")
+    return "\n".join(lines) + "\n"
 
 
 def net_charge_samples(folder):
@@ -463,6 +596,8 @@ def powerup_window(folder):
 RECORDS_BY_NAME = {
     "trimcodes": ("trim_codes.txt", trim_codes),
     "range7": ("range7_slow.txt", range_seven),
+    "rangespan": ("range_span_slow.txt", range_span),
+    "currents": ("pump_currents.txt", pump_currents),
     "rangecodes": ("range_codes.txt", range_codes),
     "netcharge": ("netcharge_samples.txt", net_charge_samples),
     "acquisition": ("acquisition.txt", acquisition),

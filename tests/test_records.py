@@ -43,3 +43,19 @@ def test_powerup_window_figures_refuse_a_trace_that_ends_before_the_late_window(
     with pytest.raises(bench.measure.MeasureError):
         records.powerup_window_figures(short)
 
+
+
+def test_range_tables_read_both_sweeps(tmp_path):
+    trace = tmp_path / "range"
+    (tmp_path / "range_up.txt").write_text(" v-sweep up\n 0.6 4.0e-4\n 1.5 4.01e-4\n")
+    (tmp_path / "range_dn.txt").write_text(" v-sweep dn\n 0.6 3.99e-4\n 1.5 4.0e-4\n")
+    tables = records.range_tables(trace)
+    assert list(tables["dn"][1]) == [3.99e-4, 4.0e-4]
+    assert records.point_name("up", 1.5) == "up_ua_at_1v5"
+
+
+def test_range_tables_refuse_a_sweep_of_one_point(tmp_path):
+    (tmp_path / "range_up.txt").write_text(" v-sweep up\n 0.6 4.0e-4\n")
+    (tmp_path / "range_dn.txt").write_text(" v-sweep dn\n 0.6 3.99e-4\n 1.5 4.0e-4\n")
+    with pytest.raises(bench.measure.MeasureError):
+        records.range_tables(tmp_path / "range")
