@@ -2,8 +2,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/cplf.toml
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+FLOW_GDS := build/flow/results/ihp-sg13g2/cp_ctrl/base/6_final.gds
 
-.PHONY: all trim lock test layout extract plot check range7 rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window ota-crossings clean
+.PHONY: all trim lock test layout extract plot check range7 rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window ota-crossings flow flow-plot clean
 
 all: trim lock
 
@@ -25,6 +26,15 @@ extract: layout
 
 plot: layout
 	$(KLAYOUT) -r layout/plot.py
+
+flow:
+	$(PYTHON) -m flow.run
+
+$(FLOW_GDS):
+	$(PYTHON) -m flow.run
+
+flow-plot: $(FLOW_GDS)
+	$(KLAYOUT) -r flow/plot.py
 
 check: test extract
 	$(SIGNOFF) run $(CONFIG)
