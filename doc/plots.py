@@ -6,6 +6,7 @@ import re
 import shlex
 import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 READING = re.compile(rf"^reading (up|dn) at trim (\d+): ({NUMBER}) uA\b", re.MULTILINE)
 SMALL_LINE = re.compile(rf"^offset (\S+): charge ({NUMBER}) fC, error ({NUMBER}) %", re.MULTILINE)
 CAPTURE_LINE = re.compile(rf"^offset (\S+): charge ({NUMBER}) pC, error ({NUMBER}) %", re.MULTILINE)
+MODEL_FIGURES = ("spur_dbc", "pll_phase_noise_dbc_hz", "signed_net_charge_fc", "noise_100k_pa",
+                 "current_error_pct")
 SAMPLE_FOLDER = re.compile(r"^(typ|slow|fast)_.*_sample_(\d+)$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted\b", re.MULTILINE)
 
@@ -259,10 +262,15 @@ def read_run(run):
         time, vctrl = lock_trace(folder / "lock_edges.txt")
         log = read_text(folder / "command.log")
         lock[corner] = {"time": time, "vctrl": vctrl, "settle_us": logged(log, "settle_us", f"lock/{corner}/command.log")}
+    model = {}
+    for corner in CORNERS:
+        log = read_text(run / "spec" / "model" / corner / "command.log")
+        model[corner] = {name: logged(log, name, f"model/{corner}/command.log") for name in MODEL_FIGURES}
     return {
         "samples": samples,
         "linearity": linearity,
         "lock": lock,
+        "model": model,
         "netlist": {
             "trim": trim_netlist,
             "linearity": netlist_of(run / "spec" / "linearity" / "typ"),
@@ -338,6 +346,15 @@ def summary(run_data, records, command, label):
         linearity = run_data["linearity"][corner]
         lines.append(f"{corner:6}  {linearity['error_pct']:17.2f}  {linearity['capture_error_pct']:15.2f}"
                      f"  {linearity['zero_offset_charge_fc']:16.2f}  {run_data['lock'][corner]['settle_us']:11.2f}")
+
+    lines += ["", "model predictions: reference spur, in-band phase noise at the PLL output, net charge per cycle,",
+              "output current noise at 100 kHz and error against the whole path on pump current",
+              "corner  spur (dBc)  phase noise (dBc/Hz)  net charge (fC)  noise (pA/rtHz)  error (%)"]
+    for corner in CORNERS:
+        model = run_data["model"][corner]
+        lines.append(f"{corner:6}  {model['spur_dbc']:10.1f}  {model['pll_phase_noise_dbc_hz']:20.1f}"
+                     f"  {model['signed_net_charge_fc']:15.2f}  {model['noise_100k_pa']:15.1f}"
+                     f"  {model['current_error_pct']:9.3f}")
     return "\n".join(lines) + "\n"
 
 
@@ -497,6 +514,121 @@ def plot_span(plt, records, label):
     return save(fig, "range_span.png")
 
 
+# electrical table of every sign-off row
+
+CONFIGURATION = DOC.parent / "signoff" / "cplf.toml"
+DATASHEET = DOC / "datasheet.md"
+BLOCK_START = "<!-- generated {name}:"
+BLOCK_END = "<!-- end of {name} -->"
+OWN_SOURCES = {
+    "model": "Python model, fitted to block runs of the same corner",
+    "logic": "RTL in Icarus",
+    "flow": "routed cp_ctrl, OpenROAD, slow and fast cells with 5 % derate",
+}
+
+
+def sign_off_rows():
+    rows = []
+    files = [CONFIGURATION]
+    while files:
+        data = tomllib.loads(read_text(files.pop(0)))
+        if "include" in data:
+            files.append(DOC.parent / data["include"])
+        rows += data.get("spec", [])
+    if not rows:
+        raise PlotError(f"{CONFIGURATION} and its includes hold no [[spec]] row")
+    return rows
+
+
+def row_source(run, bench, corner):
+    if bench in OWN_SOURCES:
+        return OWN_SOURCES[bench]
+    folder = Path(run, "spec", bench)
+    candidates = sorted(folder.glob(f"{corner}*")) if folder.is_dir() else []
+    if not candidates:
+        raise PlotError(f"{folder} holds no run at {corner}")
+    return f"{bench} bench, {netlist_of(candidates[0])}"
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def electrical_table(run):
+    values = list(csv.DictReader(read_text(Path(run, "spec", "values.csv")).splitlines()))
+    lines = ["| Row | What it judges | Limit | typ | slow | fast | Source |", "|---|---|---|---|---|---|---|"]
+    for row in sign_off_rows():
+        name, figure = row["name"], row["figure"]
+        bench = figure.partition(".")[0]
+        found = [line for line in values if line["row"] == name]
+        if not found:
+            raise PlotError(f"values.csv has no figure for the row {name}")
+        unit = row.get("unit", "")
+        if "max" in row:
+            limit, worst = f"at most {number(row['max'])} {unit}", max
+        else:
+            limit, worst = f"at least {number(row['min'])} {unit}", min
+        if row.get("stretch"):
+            limit += " (stretch)"
+
+        cells = {}
+        for corner in CORNERS:
+            at_corner = [float(line["value"]) for line in found if line["where"].split()[0] == corner]
+            cells[corner] = number(worst(at_corner)) if at_corner else ""
+        corners_run = [corner for corner in CORNERS if cells[corner]]
+        source = row_source(run, bench, corners_run[0])
+        if bench in ("logic", "flow"):
+            cells = {"typ": cells["typ"], "slow": "", "fast": ""}
+        about = row["about"].replace("|", "\\|")
+        lines.append(f"| {name} | {about} | {limit.strip()} | {cells['typ']} | {cells['slow']} | {cells['fast']} "
+                     f"| {source} |")
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_table(run_data):
+    lines = ["| Corner | Samples | Before trim, worst | mean | sigma | After trim, worst | mean | sigma | Codes found |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        samples = list(run_data["samples"][corner].values())
+        before = spread([sample["before_pct"] for sample in samples])
+        after = spread([sample["after_pct"] for sample in samples])
+        codes = sorted(sample["code"] for sample in samples)
+        lines.append(f"| {corner} | {len(samples)} | {before[0]:.2f} % | {before[1]:.2f} % | {before[2]:.2f} % "
+                     f"| {after[0]:.2f} % | {after[1]:.2f} % | {after[2]:.2f} % | {codes[0]} to {codes[-1]} |")
+    return "\n".join(lines) + "\n"
+
+
+def span_table(records):
+    lines = ["| RANGE | Current at 1.5 V | Usable VCTRL range |", "|---|---|---|"]
+    for code, span in sorted(records["span"].items()):
+        top = span["both"][1]
+        lines.append(f"| {code} | {span['dn_ua']:.0f} uA | {span['both'][0]:.2f} to {top:.2f} V |")
+    return "\n".join(lines) + "\n"
+
+
+def model_table(run_data):
+    lines = ["| Corner | Reference spur | In-band phase noise at the PLL output | Net charge per cycle | "
+             "Output noise at 100 kHz |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        model = run_data["model"][corner]
+        lines.append(f"| {corner} | {model['spur_dbc']:.1f} dBc | {model['pll_phase_noise_dbc_hz']:.1f} dBc/Hz "
+                     f"| {model['signed_net_charge_fc']:.2f} fC | {model['noise_100k_pa']:.1f} pA/rtHz |")
+    return "\n".join(lines) + "\n"
+
+
+def write_tables(datasheet, tables, command, label):
+    """The datasheet with each generated block replaced; every block must stand exactly once."""
+    text = read_text(datasheet)
+    for name, table in tables.items():
+        start, end = BLOCK_START.format(name=name), BLOCK_END.format(name=name)
+        if text.count(start) != 1 or text.count(end) != 1:
+            raise PlotError(f"{datasheet} must hold one '{start} ...' line and one '{end}' line")
+        head, _, rest = text.partition(start)
+        _, _, tail = rest.partition(end)
+        text = f"{head}{start} {label}, {command}; edit the script, not the table -->\n\n{table}\n{end}{tail}"
+    return text
+
+
 def draw(run_data, records, label):
     import matplotlib
     matplotlib.use("Agg")
@@ -525,12 +657,16 @@ def main(arguments):
         run_data = read_run(options.run)
         records = read_records()
         text = summary(run_data, records, command, options.label)
+        tables = {"electrical table": electrical_table(options.run), "trim table": mismatch_table(run_data),
+                  "range table": span_table(records), "model table": model_table(run_data)}
+        datasheet = write_tables(DATASHEET, tables, command, options.label)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
     paths = draw(run_data, records, options.label)
     (PLOTS / "summary.txt").write_text(text)
+    DATASHEET.write_text(datasheet)
     print(text, end="")
     for path in paths:
         print(f"wrote {path.relative_to(DOC.parent)} ({path.stat().st_size / 1024:.0f} kB)")

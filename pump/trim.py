@@ -18,7 +18,9 @@ CONTROL = 0
 STATUS = 1
 PINS = 2
 APPLIED = 0x1
-STATUS_POLLS = 16
+# a write takes three REF falling edges and two bus clocks, up to 21 reads at 100 MHz against
+# 16.368 MHz when the tester reads on every bus clock
+STATUS_POLLS = 64
 
 DRIFT_LIMIT = 0.0005
 RETRIES = 2

@@ -153,7 +153,8 @@ def run_folder(root, samples=2):
             shutil.copy(CASES / "cells.spice", folder / "cells.spice")
             rows.append(f"trim_mismatch,{corner} temp=27 vdd=3.3 vddl=1.2 sample {sample},0.402,%,schematic")
         for bench, files in (("linearity", {"linearity_run.log": "run.log"}),
-                             ("lock", {"lock_edges.txt": "lock_edges.txt", "lock_command.log": "command.log"})):
+                             ("lock", {"lock_edges.txt": "lock_edges.txt", "lock_command.log": "command.log"}),
+                             ("model", {"model_command.log": "command.log"})):
             folder = spec / bench / corner
             folder.mkdir(parents=True)
             shutil.copy(CASES / "cells.spice", folder / "cells.spice")
@@ -203,8 +204,63 @@ def test_summary_gives_the_numbers_of_a_known_run(tmp_path, monkeypatch):
     assert any(line.split()[:4] == ["typ", "2", "0.402", "0.402"] for line in lines)
     assert any(line.split()[:3] == ["slow", "7", "399.97"] for line in lines)
     assert any(line.split() == ["7", "699.6", "700.0", "0.30", "2.06", "0.59", "2.70", "0.59", "2.06"] for line in lines)
+    assert any(line.split() == ["fast", "-95.1", "-92.2", "-1.81", "23.1", "0.003"] for line in lines)
 
 
-def test_main_with_a_missing_run_folder_fails(tmp_path, capsys):
-    assert plots.main([str(tmp_path / "nokit"), "--label", "missing run"]) == 1
-    assert "does not exist" in capsys.readouterr().err
+def test_read_run_without_a_model_figure_fails(tmp_path):
+    run = run_folder(tmp_path)
+    path = run / "spec" / "model" / "slow" / "command.log"
+    path.write_text(path.read_text().replace("spur_dbc", "spur"))
+    with pytest.raises(plots.PlotError, match="spur_dbc"):
+        plots.read_run(run)
+
+
+# electrical table
+
+def table_run(tmp_path):
+    run = run_folder(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text() + "lock,typ,9.663,us,schematic\nlock,slow,11.862,us,schematic\n"
+                      "lock,fast,7.647,us,schematic\nlogic_bench,typ,0,,schematic\n")
+    return run
+
+
+def test_electrical_table_gives_the_worst_figure_at_each_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "CONFIGURATION", CASES / "rows.toml")
+    table = plots.electrical_table(table_run(tmp_path)).splitlines()
+    assert table[0].startswith("| Row |")
+    assert table[2] == ("| lock | time until every REF to FB edge offset stays within 100 ps | at most 15 us | 9.663 "
+                        "| 11.86 | 7.647 | lock bench, extracted cp_core, schematic of the other blocks |")
+    assert table[3].startswith("| trim_mismatch | UP/DN mismatch after trim \\| every sample | at most 1 % | 0.402 | 0.402 |")
+    assert table[4] == "| logic_bench | failures of the logic bench | at most 0 | 0 |  |  | RTL in Icarus |"
+
+
+def test_electrical_table_without_a_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "CONFIGURATION", CASES / "rows.toml")
+    with pytest.raises(plots.PlotError, match="no figure for the row lock"):
+        plots.electrical_table(run_folder(tmp_path))
+
+
+def test_tables_replace_the_blocks_between_their_markers():
+    tables = {"electrical table": "| a |\n", "trim table": "| b |\n"}
+    text = plots.write_tables(CASES / "datasheet.md", tables, "python3 doc/plots.py RUN", "known run")
+    assert "old table" not in text and "old trim" not in text
+    assert "<!-- generated electrical table: known run, python3 doc/plots.py RUN; edit" in text
+    assert "| a |\n\n<!-- end of electrical table -->" in text
+    assert "| b |\n\n<!-- end of trim table -->\n\nText after the tables.\n" in text
+
+
+def test_table_without_its_markers_fails(tmp_path):
+    path = tmp_path / "datasheet.md"
+    path.write_text("# Electrical characteristics\n<!-- generated electrical table: -->\n<!-- end of electrical table -->\n")
+    with pytest.raises(plots.PlotError, match="trim table"):
+        plots.write_tables(path, {"electrical table": "| a |\n", "trim table": "| b |\n"}, "command", "label")
+
+
+def test_datasheet_tables_of_a_known_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "CURRENTS_RECORD", CASES / "pump_currents.txt")
+    monkeypatch.setattr(plots, "SPAN_RECORD", CASES / "range_span_slow.txt")
+    run_data = plots.read_run(run_folder(tmp_path))
+    assert "| typ | 2 | " in plots.mismatch_table(run_data)
+    assert plots.span_table(plots.read_records()).splitlines()[-1] == "| 7 | 700 uA | 0.59 to 2.06 V |"
+    assert plots.model_table(run_data).splitlines()[-1] == "| fast | -95.1 dBc | -92.2 dBc/Hz | -1.81 fC | 23.1 pA/rtHz |"

@@ -1,0 +1,143 @@
+# luff-pump datasheet
+
+luff-pump is the charge pump and loop filter of the 1.571 GHz core-clock PLL of an application processor, on IHP SG13G2. It compares the 16.368 MHz reference REF with the VCO clock divided by 96 (FB) and drives the VCO control voltage VCTRL. A PFD on the 1.2 V rail sets two edge-triggered flip-flops, whose UP and DN pulses are level-shifted to 3.3 V and steer two cascoded current sources of RANGE x 100 uA. A source that is not switched to VCTRL is steered into a dump node VX, which a folded-cascode OTA holds at VCTRL, so the sources never leave saturation and a switch edge moves only the small charge of VX - VCTRL. A 4-bit DAC on the UP source is set on the tester so that UP equals DN on every die, and the code is kept in fuses. The loop filter (700 pF in series with 5 kohm, and 50 pF) is part of the macro. The control logic cp_ctrl holds RANGE, TRIM and the test mode behind a register port in the bus clock domain and applies them to the pump on a REF falling edge.
+
+```
+  bus port ─►┌─────────────┐ RANGE, TRIM, TM_UP, TM_DN on a REF falling edge
+  fuses    ─►│ cp_ctrl     │───────────────────────────┐
+  REF ──┬───►└─────────────┘                           ▼
+        │   VDDL domain                 │              VDD domain
+        └──►┌────────────────────┐ UP,UPB  ┌──────────────────────────────┐
+ FB  ──────►│ cp_pfd             │────────►│ cp_core                      │      ┌────────┐
+            │ DFF, DFF, AND,     │ DN,DNB  │ UP master + 8x source + trim │ OUT  │ cp_lf  │
+            │ reset delay, test  │────────►│ DN master + 8x sink          │──┬──►│ C1,R,C2│
+            │ mode gating, level │ TRMB    │ cascodes, steering pairs     │  │   └────────┘
+            │ shifters           │────────►│ (filters in cp_gatefilter)   │  └──────────► VCTRL
+            └────────────────────┘ RNG,EN  └──────────────────────────────┘
+                                      │        ▲ IMP, IMN, VBPC, VBNC  │VX ▲
+                                      ▼        │                       ▼   │
+ IREF ──────────────────────────►┌──────────────┐  VBO   ┌──────────────────┐
+                                 │ cp_bias      │───────►│ cp_ota  VCTRL→VX │
+                                 └──────────────┘        └──────────────────┘
+```
+
+## Pins
+
+| Pin | Type | Domain | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | pump, bias, OTA, level shifters |
+| VDDL | supply | 1.08 to 1.32 V | PFD, control inputs and cp_ctrl |
+| VSS | ground | | one ground and substrate tie for both domains |
+| IREF | input | VDD | 50 uA reference current, pushed into the pin |
+| REF, FB | input | VDDL | 16.368 MHz reference and divided VCO clock |
+| RANGE[2:0] | input | VDDL | pump current RANGE x 100 uA, 0 is off (driven by cp_ctrl) |
+| TRIM[3:0] | input | VDDL | UP current (0.88 + 0.015 TRIM) x nominal, 8 is nominal (driven by cp_ctrl) |
+| TM_UP, TM_DN | input | VDDL | test mode, below (driven by cp_ctrl) |
+| VCTRL | analog | VDD | pump output, loop filter and VCO control, tester force pin |
+
+| TM_UP | TM_DN | Mode |
+|---|---|---|
+| 0 | 0 | normal, the PFD drives the pump |
+| 1 | 0 | UP-only: UP is held on VCTRL and the DN sink is switched off at its cascode gate |
+| 0 | 1 | DN-only: DN is held on VCTRL and the UP source is switched off at its cascode gate |
+| 1 | 1 | both held on VCTRL, for a direct UP minus DN reading |
+
+The start-up row ramps VDD, VDDL and IREF together over 10 us with RANGE at 4. After RANGE steps from 0 to a running code the filtered gate lines charge with a time constant of about 12 us, and the pump current is within 2 % of its final value 43 us (typ) to 46 us (slow) after the step (doc/records/powerup_window.txt, schematic).
+
+## Control logic
+
+cp_ctrl (rtl/cp_ctrl.sv) is synthesisable SystemVerilog with two clock domains. The register port runs on the rising edge of bus_clk, and the pin register runs on the falling edge of REF, when no pump pulse is in flight.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| bus_clk | input | 1 | register port clock, rising edge |
+| rst_n | input | 1 | asynchronous reset, active low, released in each domain by a two-flop synchroniser |
+| bus_write | input | 1 | write strobe, taken on a bus_clk edge while bus_ready is high |
+| bus_addr | input | 2 | register address |
+| bus_wdata | input | 16 | write data |
+| bus_rdata | output | 16 | read data of the addressed register, combinational |
+| bus_ready | output | 1 | low while a written word is on its way to the pins; a write must be held until it is high |
+| fuse_trim | input | 4 | trim code from the fuses, taken while reset is held |
+| ref_clk | input | 1 | REF, the reference clock of the PLL |
+| pin_range, pin_trim, pin_tm_up, pin_tm_dn | output | 3, 4, 1, 1 | RANGE, TRIM, TM_UP and TM_DN of the macro |
+
+| Address | Register | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CONTROL | read and write | [2:0] RANGE, [7:4] TRIM, [8] TM_UP, [9] TM_DN, others read 0 | RANGE 0, TRIM from fuse_trim, normal mode |
+| 1 | STATUS | read only | [0] APPLIED, set when the last word written has reached the pins | 1 |
+| 2 | PINS | read only | the word on the macro pins, laid out as CONTROL, valid while APPLIED is set | as CONTROL |
+| 3 | | read only | reads 0 | |
+
+A write of CONTROL is held in the bus domain and announced by a request toggle, which a two-flop synchroniser carries into the REF domain. The pins take the whole word on the third REF falling edge after the write, and an acknowledge toggle returns through a second two-flop synchroniser, so APPLIED and bus_ready are set again on the second bus_clk edge after that. At 100 MHz and 16.368 MHz a write takes at most 21 bus cycles. Writes to a busy port stall until bus_ready returns, so every word reaches the pins, whole and in order. The REF domain leaves reset on the second REF falling edge after rst_n rises, so the first write after a reset can take up to two REF periods longer. With REF stopped a word is never applied and never acknowledged, and APPLIED stays low until REF runs again or the macro is reset. bus_clk must run for at least two cycles while rst_n is low, because the fuse code is taken on those edges. Until the first write the TRIM pins show that fuse code.
+
+The logic was taken through the kit's stock OpenROAD flow (flow/), at 100 MHz on bus_clk and 16.368 MHz on REF, with the two clocks asynchronous to each other. Its rows are in the electrical table below.
+
+![cp_ctrl layout](cp_ctrl_layout.png)
+
+## Electrical characteristics
+
+Every figure below comes from one whole sign-off run of signoff/cplf.toml, named in the table's first line. Trim rows hold 20 fixed-seed mismatch samples at each process corner, and every other transistor row is nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs). The transistor rows simulate the Magic extraction of the drawn cp_core (capacitance only) with the schematics of the other blocks, as the Source column says. Note that signoff's own table (spec/table.md) calls every such row "schematic". The figure is the worst of the samples or VCTRL points at each corner.
+
+<!-- generated electrical table: not generated yet -->
+<!-- end of electrical table -->
+
+The locked corners meet every row. At the crossings of the specification's ranges that no locked corner holds, two figures miss their aim (doc/records/crossings.txt and ota_crossings.txt, schematic). At fs, 105 C and VDD = 3.0 V the UP source and its cascode leave saturation at VCTRL = 2.4 V, so the mismatch over VCTRL reaches 3.44 % there against the specification's 3 %, and the OTA offset reaches -7.95 mV against the 2 mV of its budget. The UP/UPB skew of the PFD reaches 10.08 ps at fs, -40 C against the 10 ps share of the net-charge budget, while the net charge at that crossing stays at 3.18 fC.
+
+## Pump current and usable range
+
+![UP and DN current against VCTRL](plots/pump_current.png)
+
+At RANGE 4 the trimmed UP and DN currents stay within 1 % of their value at 1.5 V from 0.6 to 2.4 V at every corner (doc/records/pump_currents.txt, schematic). Saturation voltage grows with the square root of the code, so at the slow corner the usable range narrows above code 4:
+
+<!-- generated range table: not generated yet -->
+<!-- end of range table -->
+
+The range is the span of VCTRL over which both currents stay within 1 % of their value at 1.5 V, at TRIM 8 and the slow corner (doc/records/range_span_slow.txt, schematic of every block). The UP source sets the top of the range and the DN sink the bottom. Codes 5 to 7 are not judged by any row.
+
+![Usable VCTRL range at the slow corner](plots/range_span.png)
+
+## Trim
+
+Every die is trimmed on the tester at 27 C, VDD = 3.3 V and VDDL = 1.2 V, with VCTRL held at 1.5 V by the tester's SMU. The tester drives the register port of cp_ctrl and keeps REF running during every write, because a word reaches the pins only on a REF falling edge. The readings are taken with REF and FB held low, so the pump sees a static test mode.
+
+1. Release reset with bus_clk running. REF runs from here on, except during readings.
+2. Write CONTROL = 0x284 (RANGE 4, TRIM 8, DN-only). Read STATUS until APPLIED is set, for at most 64 reads, then read PINS and compare it with the word written. A missing APPLIED or a different word refuses the die before anything is measured.
+3. Stop REF and read the current into VCTRL over the last 10 us of a 90 us wait after the pins changed. The 80 us before that window are 5 time constants of the gate-line filter at wcs. A reading that drifts by more than 0.05 % over its 10 us is taken again 40 us later, at most twice. A settled reading more than 25 % from 400 uA refuses the die. This reading is IDN.
+4. Write CONTROL = 0x184 (UP-only, TRIM 8) as in step 2 and read IUP(8) as in step 3.
+5. Compute TRIM = 8 + round((IDN - IUP(8)) / 6 uA), clamped to 0 to 15.
+6. Read IUP at that code and at its two neighbours, each written as in step 2 (for example 0x174, 0x194).
+7. Keep the code with the smallest |IUP - IDN|. The mismatch is |IUP - IDN| / 400 uA. The code is written to the fuses, and fuse_trim loads it at every later reset.
+
+pump/trim.py holds the procedure, which the trim bench runs on every mismatch sample. In the transistor run a tester model stands in for cp_ctrl and drives the pins as cp_ctrl would once the word has arrived, and the logic bench replays the procedure's own write sequence through cp_ctrl with REF running and checks the pins after every write.
+
+![UP/DN mismatch before and after trim](plots/trim_mismatch.png)
+
+<!-- generated trim table: not generated yet -->
+<!-- end of trim table -->
+
+Before trim is the mismatch at TRIM 8 and after trim is the mismatch at the code found, both at the trim condition on the corner's process, from the trim readings of the run named in the electrical table.
+
+## Charge against phase offset
+
+![Charge per cycle against phase offset](plots/charge_offset.png)
+
+The PFD keeps its sign and gain over the whole reference period. The charge per cycle less the zero-offset charge follows the pump current times the offset within the electrical table's linearity and capture rows, from 50 ps to 55 ns either way.
+
+## Lock
+
+![VCTRL during lock](plots/lock_transient.png)
+
+The lock bench starts the filter and VX at 1.40 V with the VCO bench model (50 MHz/V, lock at 1.50 V) and the first REF and FB edges within 1 ns. With the first FB edge 0.75 of a period late, the loop locks from VCTRL = 0.6 V and 2.4 V in 9.4 and 15.1 us at typ and 16.3 and 20.6 us at slow (doc/records/acquisition.txt, schematic).
+
+## Model
+
+pump/model.py predicts the pump from block simulations of the same corner. The reference spur is the net charge as an impulse train into the filter impedance at fref through Kvco = 50 MHz/V, and the in-band phase noise is the current noise times 2 pi N / Icp with both sources held on, an upper bound for a pump that conducts for under a nanosecond a cycle. The specification's stretch goal for the spur is -60 dBc.
+
+<!-- generated model table: not generated yet -->
+<!-- end of model table -->
+
+## Area
+
+The drawn cp_core covers 9392 um2 (88.0 by 106.7 um) and is clean in the kit's KLayout DRC and LVS. The routed cp_ctrl block area is in the flow's output (flow.area_um2 in the sign-off run). The other blocks are schematics. Their largest devices are the loop filter's MIM capacitors, 750 pF at 1.5 fF/um2, or about 0.50 mm2, which set the size of the macro.
+
+![cp_core layout](cp_core_layout.png)
