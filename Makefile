@@ -4,7 +4,7 @@ CONFIG := signoff/cplf.toml
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 FLOW_GDS := build/flow/results/ihp-sg13g2/cp_ctrl/base/6_final.gds
 
-.PHONY: all trim lock logic test layout extract plot check plots range7 rangespan currents rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window ota-crossings flow flow-plot clean
+.PHONY: all trim lock logic test layout extract plot check plots rangespan currents rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window ota-crossings flow flow-plot clean
 
 all: trim lock
 
@@ -42,9 +42,6 @@ flow-plot: $(FLOW_GDS)
 check: test extract
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/cp_core.toml
-
-range7:
-	$(PYTHON) -m pump.records range7
 
 rangecodes:
 	$(PYTHON) -m pump.records rangecodes

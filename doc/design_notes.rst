@@ -271,3 +271,25 @@ Sweep without an operating point in one mismatch sample
 -------------------------------------------------------
 
 The netcharge samples, run again on an otherwise idle machine with the keeper and the OTA handover, failed one sample of forty: at the slow corner, seed 4, the sweep bench that the netcharge bench runs after the trim stopped at VCTRL = 0.89 V with no operating point, with every integration fallback. The points up to 0.885 V converged and moved smoothly; at 0.889, 0.890, 0.891 and 0.895 V a fresh operating point failed as well, and at 0.8899, 0.8925 and 0.9 V it converged, so no bias point is singular. ngspice warned that the voltage across the gate filter's rppd resistors went past the model's range during the Newton steps. With ``rshunt=1e12``, as the netcharge bench already had for the same kind of failure, the sweep of that sample converged from 0.6 to 2.4 V (scratch run), and the sweep bench now sets it. The record was then run again from the start on the mended bench, together with the crossings record, which runs the same sweep.
+
+First write after a reset of cp_ctrl
+------------------------------------
+
+The first requirement written for the logic bench said that a word reaches the pins on the third REF falling edge after its write. A first probe of cp_ctrl against that rule failed for a write made soon after reset: with the bus at 100 MHz and reset released at 100.7 ns, a write taken at 125 ns reached the pins at the fifth REF falling edge (400.1 ns) instead of the third (277.9 ns). The REF domain has its own two-flop reset synchroniser, and its flops ignore the edges before that synchroniser releases. Releasing the REF domain straight from rst_n would mend the timing, but it leaves the release of every REF flop asynchronous to REF. The synchroniser was kept, because the word still arrives whole and the acknowledge still follows it, and the rule was corrected instead: the three edges count from the later of the write and the REF domain's release. The bench checks that rule.
+
+Status reads of the trim procedure
+----------------------------------
+
+The trim procedure first gave up after 16 reads of STATUS. When the logic bench replayed the procedure's writes with a 100 MHz bus and REF at 16.368 MHz, APPLIED took up to 18 reads at one read a bus cycle, and up to 21 in the worst phase (three REF falling edges and two bus clocks). A tester that reads on every bus cycle would have refused good dies. The procedure now allows 64 reads.
+
+Range sweeps at the slow corner without a node shunt
+----------------------------------------------------
+
+The first run of ``make rangespan`` found no operating point in the DC sweep of benches/command/range.cir at the slow corner at RANGE 5 (VCTRL = 1.03 V) and RANGE 7 (0.94 V), and the UP sweep at RANGE 2 read 1 % low below 0.97 V. The record now adds the sweep bench's 1 Tohm node shunt to every code, and with it every code swept from 0.3 to 2.7 V and RANGE 7 gave the range recorded before (0.59 to 2.06 V). The older ``make range7`` target ran the same deck without the shunt and was retired, because the new record covers RANGE 7.
+
+Shorter linearity runs
+----------------------
+
+The slow linearity run was the longest single run of the sign-off run (21 minutes beside seven others). In a scratch run at typ, the charge per cycle at 0, +-50 ps and +-2 ns moved by at most 0.8 % of the pump current times the offset from the second cycle to the seventh, so the small offsets now read two cycles after a lead-in of 2.5 periods, and each run ends at 290 ns instead of 500 ns. At typ the worst error moved from 2.92 to 2.84 %. The same cut at the capture offsets (+-20 to +-55 ns) moved single errors by up to 1.8 points (-40 ns from 3.28 to 1.52 %), because VX and the gate lines are still moving after the long pulses of the first cycles, so the capture part keeps its four cycles and ends at 440 ns.
+
+A trim die in one transient was also tried: the readings of one die ran as one paused transient, with the pins altered at each pause, so that the operating point is found once. Altering a pulse source in a paused transient sets no breakpoint, and the first run stalled at the next pin change. With a flat grid source to set the breakpoints it ran through and gave the same readings to three decimals, but saved only about 3 s of 24 s a die, because each reading's transient and not its operating point sets the cost. It was not kept.

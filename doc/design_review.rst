@@ -46,19 +46,19 @@ The plan was reviewed before any circuit was designed, by reading the requiremen
      - Codes 5 to 7 at the slow corner lose headroom, because the saturation voltage grows as the square root of the code. Code 7 holds UP only up to about 2.25 V and DN only down to 0.75 V.
      - minor
      - Code 4 is sized for 0.6 to 2.4 V at the slow corner. The datasheet states the usable range at codes 5 to 7.
-     - make range7, recorded in doc/records
+     - make rangespan (doc/records/range_span_slow.txt), stated in the datasheet
    * - DR-8
      - The configuration of kind models has no DRC, LVS or extraction check, so a drawn core would get no layout verdict.
      - blocks sign-off if left
      - The core's layout key in signoff/cplf.toml switches every row to the extracted core, and a second configuration of kind analog, signoff/cp_core.toml, gives its DRC, LVS and extraction verdicts.
-     - not built yet, listed in signoff/pending
+     - signoff run of signoff/cp_core.toml in CI, with the DRC, LVS and extraction verdicts
    * - DR-9
      - Trim DAC units. In units of the master the fixed part is 7.04 and the legs 0.12 to 0.96, so one array would need 246 units.
      - minor
      - One LSB unit is 1/8 of the master. The master is 8 units, the fixed part 56 and the legs 1, 2, 4 and 8, so the step is 1/64 of nominal (1.5625 %, 0.04 LSB from 1.5 %) and code 8 gives exactly 64 units.
      - trim rows; make trimcodes, recorded in doc/records
 
-A second reading of the plan, again without simulation, found two faults in the control logic. The logic is not built yet, so both stand as rules for it and as rows of signoff/pending.
+A second reading of the plan, again without simulation, found two faults in the control logic. Both became rules for cp_ctrl and the trim procedure, and each now has its test.
 
 .. list-table::
    :header-rows: 1
@@ -73,12 +73,12 @@ A second reading of the plan, again without simulation, found two faults in the 
      - The tester writes TRIM, RANGE and the test mode through the register port of cp_ctrl, whose new word reaches the pins only on a REF falling edge. The trim procedure runs with no clock, so after reset the pins keep RANGE = 0 and normal mode. Both readings are then near zero, the formula gives TRIM = 8 and 0 % mismatch, and an untrimmed die passes.
      - risks the production trim
      - REF must run during every control write of the trim, and the procedure confirms that the word has reached the pins before it measures. The procedure already refuses any settled reading more than 25 % from nominal, so a die that never took the word fails trim instead of passing.
-     - tests/test_trim.py (a reading far from nominal fails); the write sequence through cp_ctrl is not built yet
+     - tests/test_trim.py (a tester that never acknowledges, one that acknowledges with the old word, REF stopped during a write, a reading far from nominal); the logic bench replays the procedure's writes through cp_ctrl and checks the pins after each
    * - DR-11
      - The two-flop toggle synchroniser has no acknowledge. Two writes 20 ns apart from a 100 MHz bus flip the toggle twice between REF edges, so neither reaches the pins. Writes one or two REF periods apart can change the word while it is captured and put a mixed code on the pins.
      - risks the control logic
      - An acknowledge toggle returns to the bus domain, the word is held until it arrives, and further writes stall. The logic bench writes back to back at several clock ratios.
-     - not built yet, listed in signoff/pending
+     - logic bench (tb/cp_ctrl_tb.sv): bursts of writes 20 ns, one REF period and two REF periods apart at eight bus-to-REF clock ratios, writes with REF stopped, reset during a write; row logic_bench, and the planted fault ack_before_second_flop
 
 Review of the first cut
 -----------------------

@@ -124,22 +124,6 @@ def usable_range(sweep, current, tolerance=0.01):
     return sweep[low], sweep[high], reference
 
 
-def range_seven(folder):
-    lines = [
-        "UP and DN current against VCTRL at RANGE 7, trim code 8, slow corner (ss, 3.0 V, -40 C), schematic",
-        "written by python3 -m pump.records range7 (DC sweeps of benches/command/range.cir)",
-        "usable range: VCTRL over which the current stays within 1 % of its value at 1.5 V",
-        "",
-    ]
-    trace = Path(folder, "range")
-    run(folder, "slow", "range", TRACE=trace, **bench.pin_levels(8, 1, 0, high=1.08, range_code=7))
-    for mode in ("up", "dn"):
-        table = np.loadtxt(f"{trace}_{mode}.txt", skiprows=1)
-        low, high, reference = usable_range(table[:, 0], table[:, 1])
-        lines.append(f"{mode.upper()}: {reference * 1e6:.1f} uA at 1.5 V, usable from {low:.2f} V to {high:.2f} V")
-    return "\n".join(lines) + "\n"
-
-
 CURRENT_POINTS = np.round(np.arange(0.6, 2.45, 0.1), 2)
 SPAN_CODES = range(1, 8)
 SPAN_CORNER = "slow"
@@ -595,7 +579,6 @@ def powerup_window(folder):
 
 RECORDS_BY_NAME = {
     "trimcodes": ("trim_codes.txt", trim_codes),
-    "range7": ("range7_slow.txt", range_seven),
     "rangespan": ("range_span_slow.txt", range_span),
     "currents": ("pump_currents.txt", pump_currents),
     "rangecodes": ("range_codes.txt", range_codes),

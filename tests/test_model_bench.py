@@ -363,7 +363,7 @@ def test_deck_bodies_fill_every_placeholder():
 
 def test_drive_resistance_from_the_up_edges():
     pulses = modelbench.pulses_from(pfd_times())
-    assert pulses.drive == pytest.approx((190e-12 + 237e-12) / 2 / (2.1972 * 60e-15), rel=1e-4)
+    assert pulses.drive == pytest.approx((190e-12 + 237e-12) / 2 / (2.1972 * 74e-15), rel=1e-4)
 
 
 def switching_blocks():

@@ -58,8 +58,8 @@ Xpfd ref fb tm_up tm_dn range2 range1 range0 trim3 trim2 trim1 trim0
 + vdd vddl 0 cp_pfd
 
 * loads
-Cup up 0 60f
-Cupb upb 0 60f
+Cup up 0 74f $ up steering switch gate, 28 fF over the swing at w = 20 um, with wire and margin
+Cupb upb 0 74f
 Cdn dn 0 40f
 Cdnb dnb 0 40f
 Cupoff upoff 0 30f
