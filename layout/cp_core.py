@@ -267,23 +267,28 @@ def main():
     via2(-6.2, 44.0)
     vline("m3", -6.2, 44.0, p_rows[0] + 2.6)
 
-    # up steering pair right beside the cascode drains, SU as the shared middle strip between OUT and VX,
-    # which keeps SU to the drain strips, one bar and one jumper
-    steer = mos("pmosHV", 10.0, 0.4, 2, 66.0, 40.0)
-    out, su, vx = steer.strips
-    strip_via(su, 45.0)
-    hline("m2", 64.85, su.center().x, 45.0)
+    # up steering pair beside the cascode drains, four fingers (OUT, SU, VX, SU, OUT) so that SU stays symmetric
+    # between OUT and VX, with one short m2 bar for each of SU and OUT
+    steer = mos("pmosHV", 10.0, 0.4, 4, 66.0, 40.0)
+    out, su, vx, su_far, out_far = steer.strips
+    for strip in (su, su_far):
+        strip_via(strip, 45.0)
+    hline("m2", 64.85, su_far.center().x, 45.0)
     via1(64.85, 45.0)
+    for strip in (out, out_far):
+        strip_via(strip, 48.0)
+    hline("m2", out.center().x, out_far.center().x, 48.0)
     strip_via(out, 41.0)
     via2(out.center().x, 41.0)
     strip_via(vx, 41.0)
     via2(67.71, 41.0)
-    for gate, name, y in zip(steer.gates, ("UPB", "UP"), (39.2, 38.6)):
+    for gate, name, y in zip(steer.gates, ("UPB", "UP", "UP", "UPB"), (39.2, 38.6, 38.6, 39.2)):
         x, yh = gate_head(gate, "below")
         box("m1", x - 0.15, y - 0.145, x + 0.15, yh)
         via1(x, y)
         hline("m2", x, 70.0, y)
-        label("m2", 69.8, y, name)
+    label("m2", 69.8, 39.2, "UPB")
+    label("m2", 69.8, 38.6, "UP")
 
     # cascode gate switches at the gate bar end of the cascodes (VBPC, CGP shared, VDD)
     switch = mos("pmosHV", 1.0, 0.5, 2, -12.0, 42.0)
@@ -408,7 +413,7 @@ def main():
         label("m3", x, y, name)
 
     # one well over every pmos, and thick oxide over the whole core
-    box("nwell", -16.0, 39.0, 68.6, 101.7)
+    box("nwell", -16.0, 39.0, 70.1, 101.7)
     bound = top.dbbox()
     box("tgo", bound.left - 1.0, bound.bottom - 1.0, bound.right + 1.0, bound.top + 1.0)
 

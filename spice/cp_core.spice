@@ -23,8 +23,8 @@ Xpcp CGP UPOFF VBPC VDD sg13_hv_pmos w=1u l=0.5u
 Xpcu CGP UPOFFB VDD VDD sg13_hv_pmos w=1u l=0.5u $ dn-only mode turns the source off here
 
 * up steering
-Xsuo OUT UPB SU VDD sg13_hv_pmos w=10u l=0.4u $ 200 ohm at 400 uA
-Xsux VX UP SU VDD sg13_hv_pmos w=10u l=0.4u
+Xsuo OUT UPB SU VDD sg13_hv_pmos w=20u l=0.4u $ 0.16 v drop at 105 c and 3.0 v on the slow pmos, against 0.31 v at w=10u
+Xsux VX UP SU VDD sg13_hv_pmos w=20u l=0.4u
 
 * dn master
 Xnm NMC IMN VSS VSS sg13_hv_nmos w=4u l=2u m=8 $ 8 units, 50 uA at code 4
