@@ -285,7 +285,7 @@ The trim procedure first gave up after 16 reads of STATUS. When the logic bench 
 Range sweeps at the slow corner without a node shunt
 ----------------------------------------------------
 
-The first run of ``make rangespan`` found no operating point in the DC sweep of benches/command/range.cir at the slow corner at RANGE 5 (VCTRL = 1.03 V) and RANGE 7 (0.94 V), and the UP sweep at RANGE 2 read 1 % low below 0.97 V. The record now adds the sweep bench's 1 Tohm node shunt to every code, and with it every code swept from 0.3 to 2.7 V and RANGE 7 gave the range recorded before (0.59 to 2.06 V). The older ``make range7`` target ran the same deck without the shunt and was retired, because the new record covers RANGE 7.
+The first run of ``make rangespan`` found no operating point in the DC sweep of benches/command/range.cir at the slow corner at RANGE 5 (VCTRL = 1.03 V) and RANGE 7 (0.94 V), and the UP sweep at RANGE 2 read 1 % low below 0.97 V. The record now adds the sweep bench's 1 Tohm node shunt to every code, and with it every code swept from 0.3 to 2.7 V and RANGE 7 gave the range that range7 had recorded (0.59 to 2.06 V, with the 10 um UP steering switches of that time). The older ``make range7`` target ran the same deck without the shunt and was retired, because the new record covers RANGE 7.
 
 Shorter linearity runs
 ----------------------
@@ -293,3 +293,8 @@ Shorter linearity runs
 The slow linearity run was the longest single run of the sign-off run (21 minutes beside seven others). In a scratch run at typ, the charge per cycle at 0, +-50 ps and +-2 ns moved by at most 0.8 % of the pump current times the offset from the second cycle to the seventh, so the small offsets now read two cycles after a lead-in of 2.5 periods, and each run ends at 290 ns instead of 500 ns. At typ the worst error moved from 2.92 to 2.84 %. The same cut at the capture offsets (+-20 to +-55 ns) moved single errors by up to 1.8 points (-40 ns from 3.28 to 1.52 %), because VX and the gate lines are still moving after the long pulses of the first cycles, so the capture part keeps its four cycles and ends at 440 ns.
 
 A trim die in one transient was also tried: the readings of one die ran as one paused transient, with the pins altered at each pause, so that the operating point is found once. Altering a pulse source in a paused transient sets no breakpoint, and the first run stalled at the next pin change. With a flat grid source to set the breakpoints it ran through and gave the same readings to three decimals, but saved only about 3 s of 24 s a die, because each reading's transient and not its operating point sets the cost. It was not kept.
+
+UP steering switch at 105 C and 3.0 V
+-------------------------------------
+
+At the crossing of the fs process, 105 C and VDD = 3.0 V, the sweep bench gave 3.44 % of UP/DN mismatch at VCTRL = 2.4 V against the specification's 3 %, and the OTA, with the core as load, held VX only within -7.95 mV of VCTRL there. The UP path has 0.6 V at 2.4 V, and its steering switch (w = 10 um, l = 0.4 um) dropped 0.31 V where the plan gave it 80 mV, so the source and its cascode left saturation. Each UP steering switch is now 20 um wide, drawn as two 10 um fingers on either side of a shared VX strip (OUT, SU, VX, SU, OUT), and drops 0.16 V there. In scratch runs on the schematic at that crossing, widths of 20 and 30 um gave 0.54 and 0.48 % of mismatch at 2.4 V, and at typical the net charge per cycle went from -5.15 fC at 10 um to -3.81 and -3.40 fC. The 20 um switch adds 14 fF of switching gate charge to each of UP and UPB, so the fixtures that load the PFD with the core (its block bench, pfd_hold and the model's PFD fixture) now carry 74 fF on those lines, and the extracted SU node grew from 123 to 130 fF at typical, against the 0.3 pF budget. The drawn core grew by 1.6 um to 88.1 by 106.7 um.
