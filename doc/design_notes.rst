@@ -297,4 +297,4 @@ A trim die in one transient was also tried: the readings of one die ran as one p
 UP steering switch at 105 C and 3.0 V
 -------------------------------------
 
-At the crossing of the fs process, 105 C and VDD = 3.0 V, the sweep bench gave 3.44 % of UP/DN mismatch at VCTRL = 2.4 V against the specification's 3 %, and the OTA, with the core as load, held VX only within -7.95 mV of VCTRL there. The UP path has 0.6 V at 2.4 V, and its steering switch (w = 10 um, l = 0.4 um) dropped 0.31 V where the plan gave it 80 mV, so the source and its cascode left saturation. Each UP steering switch is now 20 um wide, drawn as two 10 um fingers on either side of a shared VX strip (OUT, SU, VX, SU, OUT), and drops 0.16 V there. In scratch runs on the schematic at that crossing, widths of 20 and 30 um gave 0.54 and 0.48 % of mismatch at 2.4 V, and at typical the net charge per cycle went from -5.15 fC at 10 um to -3.81 and -3.40 fC. The 20 um switch adds 14 fF of switching gate charge to each of UP and UPB, so the fixtures that load the PFD with the core (its block bench, pfd_hold and the model's PFD fixture) now carry 74 fF on those lines, and the extracted SU node grew from 123 to 130 fF at typical, against the 0.3 pF budget. The drawn core grew by 1.6 um to 88.1 by 106.7 um.
+At the crossing of the fs process, 105 C and VDD = 3.0 V, the sweep bench gave 3.44 % of UP/DN mismatch at VCTRL = 2.4 V against the specification's 3 %, and the OTA, with the core as load, held VX only within -7.95 mV of VCTRL there. The UP path has 0.6 V at 2.4 V, and its steering switch (w = 10 um, l = 0.4 um) dropped 0.31 V where the plan gave it 80 mV, so the source and its cascode left saturation. Each UP steering switch is now 20 um wide, drawn as two 10 um fingers on either side of a shared VX strip (OUT, SU, VX, SU, OUT), and drops 0.16 V there. In scratch runs on the schematic at that crossing, widths of 20 and 30 um gave 0.54 and 0.48 % of mismatch at 2.4 V, and at typical the net charge per cycle went from -5.15 fC at 10 um to -3.81 and -3.40 fC. The 20 um switch adds 14 fF of switching gate charge to each of UP and UPB, so the fixtures that load the PFD with the core (its block bench, pfd_hold and the model's PFD fixture) now carry 74 fF on those lines, and the extracted SU node grew from 123 to 130 fF at typical, against the 0.3 pF budget. The drawn core grew by 1.6 um to 88.1 by 106.7 um. In the PFD block bench the heavier UP lines slowed the UP path by 17 ps at typical, so the REF to UP delay now exceeds the FB to DN delay by about 16 ps, and the UP/UPB skew grew at the crossings where the PMOS devices are fast (17.5 ps at sf, 105 C, against 9.7 ps before). Six output-driver units on the UP half of cp_pfd in place of five, to restore the edge rate, made that skew worse (11 to 31 ps at the crossings, because the predriver was then too small for the driver), and were not kept. The whole-path net charge carries both effects and decides, so it was recorded again at the crossings.
