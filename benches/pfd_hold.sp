@@ -53,7 +53,7 @@ Cenb ENB 0 30f
 
 .control
 save v(ref) v(fb) v(up) v(dn)
-tran 100p $&stop 0 2n
+tran 100p $&stop 0 1n
 
 * output edges, one a change of state between two time points
 let points = length(time)

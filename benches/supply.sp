@@ -33,10 +33,12 @@ Xvco VCTRL FB 0 vco_model vddl={vddl}
 
 .control
 save i(vdd) i(vddl) v(vctrl)
-tran 50p 4u 0 200p
-meas tran ivdd avg i(vdd) from=2u to=4u
-meas tran ivddl avg i(vddl) from=2u to=4u
-meas tran vctrl_end find v(vctrl) at=4u
+* sixteen reference periods from 1.5 us; a scratch run at typ read 0.07 % more vdd current and 1 % more
+* vddl current over 2 to 4 us
+tran 50p 2.5u 0 200p
+meas tran ivdd avg i(vdd) from=1.5u to=2.5u
+meas tran ivddl avg i(vddl) from=1.5u to=2.5u
+meas tran vctrl_end find v(vctrl) at=2.5u
 let ivdd_ma = -ivdd * 1e3
 let ivddl_ua = -ivddl * 1e6
 echo "ivdd_ma = $&ivdd_ma"

@@ -223,7 +223,7 @@ After a reset with its clock still high, the arm node of each flip-flop in cp_pf
 
 A weak NMOS keeper, gated by the clock, now ties arm to Q. While the clock is high and the flip-flop is cleared it holds arm low. Once the flip-flop has set, its source is at VDDL and it conducts nothing, and through the precharge its gate is low. It pulls on arm only for the few tens of picoseconds between a clock edge and the rise of Q, which its 2 um length keeps small. A first keeper of two stacked devices, gated by the clock and by QB, made the static-margin part of the block bench lose its operating point at VDDL = 0.75 V (typical) and 0.69 V (slow), whichever way the two devices were stacked, because the node between them was left between two off devices whenever an iterate set the flip-flop. The single device adds no node. With it, pfd_hold counts no stray edge at typ, slow and fast, and the static margin is 450 mV at typical and 244 mV at slow, as before the change.
 
-The same bench stalled with "timestep too small" on the circuit without the keeper, at 7.9 us with a 2 ns maximum step and at 10.5 us with 0.5 ns, where the leaking latch flipped. A crash fails a row, so the bench keeps its 2 ns step, which takes about a minute a corner.
+The same bench stalled with "timestep too small" on the circuit without the keeper, at 7.9 us with a 2 ns maximum step and at 10.5 us with 0.5 ns, where the leaking latch flipped. A crash fails a row, so the bench keeps its 2 ns step, which takes about a minute a corner. With 74 fF on UP and UPB for the 20 um steering switches, the bench stalled again at the fast corner in the first clean-clone run, at 22.09 us, the second REF edge after REF starts to run. Its maximum step is now 1 ns, with which all three corners ran through (scratch signoff sim runs, about 70 s at fast).
 
 Output skew of the PFD shifters
 -------------------------------
@@ -287,10 +287,10 @@ Range sweeps at the slow corner without a node shunt
 
 The first run of ``make rangespan`` found no operating point in the DC sweep of benches/command/range.cir at the slow corner at RANGE 5 (VCTRL = 1.03 V) and RANGE 7 (0.94 V), and the UP sweep at RANGE 2 read 1 % low below 0.97 V. The record now adds the sweep bench's 1 Tohm node shunt to every code, and with it every code swept from 0.3 to 2.7 V and RANGE 7 gave the range that range7 had recorded (0.59 to 2.06 V, with the 10 um UP steering switches of that time). The older ``make range7`` target ran the same deck without the shunt and was retired, because the new record covers RANGE 7.
 
-Shorter linearity runs
-----------------------
+Shorter linearity and supply runs
+---------------------------------
 
-The slow linearity run was the longest single run of the sign-off run (21 minutes beside seven others). In a scratch run at typ, the charge per cycle at 0, +-50 ps and +-2 ns moved by at most 0.8 % of the pump current times the offset from the second cycle to the seventh, so the small offsets now read two cycles after a lead-in of 2.5 periods, and each run ends at 290 ns instead of 500 ns. At typ the worst error moved from 2.92 to 2.84 %. The same cut at the capture offsets (+-20 to +-55 ns) moved single errors by up to 1.8 points (-40 ns from 3.28 to 1.52 %), because VX and the gate lines are still moving after the long pulses of the first cycles, so the capture part keeps its four cycles and ends at 440 ns.
+The slow linearity run was the longest single run of the sign-off run (21 minutes beside seven others). In a scratch run at typ, the charge per cycle at 0, +-50 ps and +-2 ns moved by at most 0.8 % of the pump current times the offset from the second cycle to the seventh, so the small offsets now read two cycles after a lead-in of 2.5 periods, and each run ends at 290 ns instead of 500 ns. At typ the worst error moved from 2.92 to 2.84 %. The same cut at the capture offsets (+-20 to +-55 ns) moved single errors by up to 1.8 points (-40 ns from 3.28 to 1.52 %), because VX and the gate lines are still moving after the long pulses of the first cycles, so the capture part keeps its four cycles and ends at 440 ns. The first clean-clone run with these settings took 27.5 minutes, because the supply run, which the locked rows start late, ran alone at the end for 4 minutes. Its 4 us run now ends at 2.5 us and averages over 1.5 to 2.5 us. A scratch run at typ read 1.00129 mA there against 1.00199 mA over 2 to 4 us, and 4.29 against 4.34 uA on VDDL.
 
 A trim die in one transient was also tried: the readings of one die ran as one paused transient, with the pins altered at each pause, so that the operating point is found once. Altering a pulse source in a paused transient sets no breakpoint, and the first run stalled at the next pin change. With a flat grid source to set the breakpoints it ran through and gave the same readings to three decimals, but saved only about 3 s of 24 s a die, because each reading's transient and not its operating point sets the cost. It was not kept.
 

@@ -81,7 +81,7 @@ Every figure below comes from one whole sign-off run of signoff/cplf.toml, named
 <!-- generated electrical table: not generated yet -->
 <!-- end of electrical table -->
 
-The locked corners meet every row. At the crossings of the specification's ranges that no locked corner holds, two figures miss their aim (doc/records/crossings.txt and ota_crossings.txt, schematic). At fs, 105 C and VDD = 3.0 V the UP source and its cascode leave saturation at VCTRL = 2.4 V, so the mismatch over VCTRL reaches 3.44 % there against the specification's 3 %, and the OTA offset reaches -7.95 mV against the 2 mV of its budget. The UP/UPB skew of the PFD reaches 10.08 ps at fs, -40 C against the 10 ps share of the net-charge budget, while the net charge at that crossing stays at 3.18 fC.
+The eight crossings of the specification's ranges that no locked corner holds (fs and sf at -40 and 105 C and 3.0 V, ff at 105 C and 3.0 V, ss at 105 C and 3.6 V, ff with wcs and ss with bcs passives) were run on the schematic of every block (doc/records/crossings.txt). There the trim residual is at most 0.16 %, the mismatch over VCTRL at most 0.64 %, the net charge at most 7.5 fC and the noise at most 23.8 pA/rtHz. Two budget items are missed at the crossings, while the figures that they serve are met. With the core as load the OTA offset reaches +2.04 mV at sf, 105 C, 3.0 V and VCTRL = 0.6 V against the 2 mV of its budget (doc/records/ota_crossings.txt). The PFD's UP/UPB skew reaches 17.5 ps at sf, 105 C, and its REF to UP delay exceeds the FB to DN delay by about 16 ps at every corner, against the 10 ps share of skew in the net-charge budget (doc/records/pfd_corners.txt).
 
 ## Pump current and usable range
 
