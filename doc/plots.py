@@ -524,17 +524,19 @@ OWN_SOURCES = {
     "model": "Python model, fitted to block runs of the same corner",
     "logic": "RTL in Icarus",
     "flow": "routed cp_ctrl, OpenROAD, slow and fast cells with 5 % derate",
+    "pfd_hold": "pfd_hold bench, cp_pfd schematic alone",
 }
 
 
 def sign_off_rows():
+    # the included limits come first, as signoff lists them
     rows = []
     files = [CONFIGURATION]
     while files:
         data = tomllib.loads(read_text(files.pop(0)))
         if "include" in data:
             files.append(DOC.parent / data["include"])
-        rows += data.get("spec", [])
+        rows = data.get("spec", []) + rows
     if not rows:
         raise PlotError(f"{CONFIGURATION} and its includes hold no [[spec]] row")
     return rows
@@ -616,16 +618,17 @@ def model_table(run_data):
     return "\n".join(lines) + "\n"
 
 
-def write_tables(datasheet, tables, command, label):
-    """The datasheet with each generated block replaced; every block must stand exactly once."""
+def write_tables(datasheet, tables, command):
+    """The datasheet with each generated block replaced, its source above it; every block must stand exactly once."""
     text = read_text(datasheet)
-    for name, table in tables.items():
+    for name, (source, table) in tables.items():
         start, end = BLOCK_START.format(name=name), BLOCK_END.format(name=name)
         if text.count(start) != 1 or text.count(end) != 1:
             raise PlotError(f"{datasheet} must hold one '{start} ...' line and one '{end}' line")
         head, _, rest = text.partition(start)
         _, _, tail = rest.partition(end)
-        text = f"{head}{start} {label}, {command}; edit the script, not the table -->\n\n{table}\n{end}{tail}"
+        text = (f"{head}{start} {command}; edit the script, not the table -->\n\n"
+                f"From the {source}:\n\n{table}\n{end}{tail}")
     return text
 
 
@@ -657,9 +660,12 @@ def main(arguments):
         run_data = read_run(options.run)
         records = read_records()
         text = summary(run_data, records, command, options.label)
-        tables = {"electrical table": electrical_table(options.run), "trim table": mismatch_table(run_data),
-                  "range table": span_table(records), "model table": model_table(run_data)}
-        datasheet = write_tables(DATASHEET, tables, command, options.label)
+        span_source = f"record {SPAN_RECORD.relative_to(DOC.parent)}, {records['span_netlist']}"
+        tables = {"electrical table": (options.label, electrical_table(options.run)),
+                  "trim table": (options.label, mismatch_table(run_data)),
+                  "range table": (span_source, span_table(records)),
+                  "model table": (options.label, model_table(run_data))}
+        datasheet = write_tables(DATASHEET, tables, command)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -242,11 +242,12 @@ def test_electrical_table_without_a_figure_fails(tmp_path, monkeypatch):
 
 
 def test_tables_replace_the_blocks_between_their_markers():
-    tables = {"electrical table": "| a |\n", "trim table": "| b |\n"}
-    text = plots.write_tables(CASES / "datasheet.md", tables, "python3 doc/plots.py RUN", "known run")
+    tables = {"electrical table": ("known run", "| a |\n"), "trim table": ("known record", "| b |\n")}
+    text = plots.write_tables(CASES / "datasheet.md", tables, "python3 doc/plots.py RUN")
     assert "old table" not in text and "old trim" not in text
-    assert "<!-- generated electrical table: known run, python3 doc/plots.py RUN; edit" in text
-    assert "| a |\n\n<!-- end of electrical table -->" in text
+    assert "<!-- generated electrical table: python3 doc/plots.py RUN; edit" in text
+    assert "From the known record:\n\n| b |" in text
+    assert "edit the script, not the table -->\n\nFrom the known run:\n\n| a |\n\n<!-- end of electrical table -->" in text
     assert "| b |\n\n<!-- end of trim table -->\n\nText after the tables.\n" in text
 
 
@@ -254,7 +255,7 @@ def test_table_without_its_markers_fails(tmp_path):
     path = tmp_path / "datasheet.md"
     path.write_text("# Electrical characteristics\n<!-- generated electrical table: -->\n<!-- end of electrical table -->\n")
     with pytest.raises(plots.PlotError, match="trim table"):
-        plots.write_tables(path, {"electrical table": "| a |\n", "trim table": "| b |\n"}, "command", "label")
+        plots.write_tables(path, {"electrical table": ("run", "| a |\n"), "trim table": ("run", "| b |\n")}, "command")
 
 
 def test_datasheet_tables_of_a_known_run(tmp_path, monkeypatch):
