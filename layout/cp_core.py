@@ -361,12 +361,17 @@ def main():
     via2(61.5, 29.1)
     vline("m3", 61.5, n_rows[-1] + 2.6, 29.1)
 
-    # dn steering pair below the up pair, strips in the same order, so that OUT and VX are two short risers
-    steer = mos("nmosHV", 5.0, 0.45, 2, 66.0, 31.0)
-    out, sd, vx = steer.strips
-    strip_via(sd, 33.5)
-    hline("m2", 64.85, sd.center().x, 33.5)
+    # dn steering pair below the up pair, drawn like it (OUT, SD, VX, SD, OUT), so that OUT and VX are two short
+    # risers to the up pair
+    steer = mos("nmosHV", 5.0, 0.45, 4, 66.0, 31.0)
+    out, sd, vx, sd_far, out_far = steer.strips
+    for strip in (sd, sd_far):
+        strip_via(strip, 33.5)
+    hline("m2", 64.85, sd_far.center().x, 33.5)
     via1(64.85, 33.5)
+    for strip in (out, out_far):
+        strip_via(strip, 32.0)
+    hline("m2", out.center().x, out_far.center().x, 32.0)
     strip_via(out, 35.0)
     via2(out.center().x, 35.0)
     strip_via(vx, 35.0)
@@ -375,12 +380,13 @@ def main():
     vline("m3", 67.71, 35.0, 41.0)
     label("m3", out.center().x, 38.0, "OUT")
     label("m3", 67.71, 38.0, "VX")
-    for gate, name, y in zip(steer.gates, ("DN", "DNB"), (30.2, 29.6)):
+    for gate, name, y in zip(steer.gates, ("DN", "DNB", "DNB", "DN"), (30.2, 29.6, 29.6, 30.2)):
         x, yh = gate_head(gate, "below")
         box("m1", x - 0.15, y - 0.145, x + 0.15, yh)
         via1(x, y)
         hline("m2", x, 70.0, y)
-        label("m2", 69.8, y, name)
+    label("m2", 69.8, 30.2, "DN")
+    label("m2", 69.8, 29.6, "DNB")
 
     # dn cascode gate switches (VBNC, CGN shared, VSS)
     switch = mos("nmosHV", 1.0, 0.5, 2, 26.0, 32.0)

@@ -39,7 +39,7 @@ Xncp CGN DNOFFB VBNC VSS sg13_hv_nmos w=1u l=0.5u
 Xncd CGN DNOFF VSS VSS sg13_hv_nmos w=1u l=0.5u $ up-only mode turns the sink off here
 
 * dn steering
-Xsdo OUT DN SD VSS sg13_hv_nmos w=5u l=0.45u
-Xsdx VX DNB SD VSS sg13_hv_nmos w=5u l=0.45u
+Xsdo OUT DN SD VSS sg13_hv_nmos w=10u l=0.45u $ keeps the dn headroom at 0.6 v on the slow nmos at 105 c
+Xsdx VX DNB SD VSS sg13_hv_nmos w=10u l=0.45u
 
 .ends cp_core
