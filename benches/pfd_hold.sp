@@ -42,8 +42,8 @@ Xpfd REF FB TM_UP TM_DN RANGE2 RANGE1 RANGE0 TRIM3 TRIM2 TRIM1 TRIM0
 * next stage, the gate loads of the core's steering pairs and switches with their wires
 Cup UP 0 74f
 Cupb UPB 0 74f
-Cdn DN 0 40f
-Cdnb DNB 0 40f
+Cdn DN 0 49f
+Cdnb DNB 0 49f
 Cupoff UPOFF 0 30f
 Cupoffb UPOFFB 0 30f
 Cdnoff DNOFF 0 30f

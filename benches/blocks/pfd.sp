@@ -60,8 +60,8 @@ Xpfd ref fb tm_up tm_dn range2 range1 range0 trim3 trim2 trim1 trim0
 * loads
 Cup up 0 74f $ up steering switch gate, 28 fF over the swing at w = 20 um, with wire and margin
 Cupb upb 0 74f
-Cdn dn 0 40f
-Cdnb dnb 0 40f
+Cdn dn 0 49f $ dn steering switch gate, 19 fF over the swing at w = 10 um, with wire and margin
+Cdnb dnb 0 49f
 Cupoff upoff 0 30f
 Cupoffb upoffb 0 30f
 Cdnoff dnoff 0 30f
