@@ -78,40 +78,40 @@ The logic was taken through the kit's stock OpenROAD flow (flow/), at 100 MHz on
 
 Every figure below comes from one whole sign-off run of signoff/cplf.toml, named above the table. Trim rows hold 20 fixed-seed mismatch samples at each process corner, and every other transistor row is nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs). The transistor rows simulate the Magic extraction of the drawn cp_core (capacitance only) with the schematics of the other blocks, as the Source column says. Note that signoff's own table (spec/table.md) calls every such row "schematic". The figure is the worst of the samples or VCTRL points at each corner.
 
-<!-- generated electrical table: python3 doc/plots.py /tmp/run285 --label 'clean-clone run of 285d205'; edit the script, not the table -->
+<!-- generated electrical table: python3 doc/plots.py /tmp/rune668 --label 'clean-clone run of e668c70'; edit the script, not the table -->
 
-From the clean-clone run of 285d205:
+From the clean-clone run of e668c70:
 
 | Row | What it judges | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| lock | whole path on transistors locks at every corner: time until every REF to FB edge offset stays within 100 ps | at most 15 us | 9.602 | 11.92 | 7.647 | lock bench, extracted cp_core, schematic of the other blocks |
-| lock_typ | whole path on transistors locks: time until every REF to FB edge offset stays within 100 ps, from 100 mV off lock | at most 15 us | 9.602 |  |  | lock bench, extracted cp_core, schematic of the other blocks |
-| phase_linearity | worst error of charge less the zero-offset charge against pump current times offset, +-50 ps to +-2 ns, sign included (schematic) | at most 10 % | 2.442 | 2.878 | 3.603 | linearity bench, extracted cp_core, schematic of the other blocks |
-| net_charge | \|net charge per cycle\| at zero phase error over 200 cycles, filter from 1.5 V (extracted core) | at most 30 fC | 1.049 | 0.245 | 2.035 | netcharge bench, extracted cp_core, schematic of the other blocks |
+| lock | whole path on transistors locks at every corner: time until every REF to FB edge offset stays within 100 ps | at most 15 us | 9.785 | 11.92 | 7.647 | lock bench, extracted cp_core, schematic of the other blocks |
+| lock_typ | whole path on transistors locks: time until every REF to FB edge offset stays within 100 ps, from 100 mV off lock | at most 15 us | 9.785 |  |  | lock bench, extracted cp_core, schematic of the other blocks |
+| phase_linearity | worst error of charge less the zero-offset charge against pump current times offset, +-50 ps to +-2 ns, sign included (schematic) | at most 10 % | 2.131 | 3.418 | 2.816 | linearity bench, extracted cp_core, schematic of the other blocks |
+| net_charge | \|net charge per cycle\| at zero phase error over 200 cycles, filter from 1.5 V (extracted core) | at most 30 fC | 2.258 | 1.073 | 3.051 | netcharge bench, extracted cp_core, schematic of the other blocks |
 | flow_routing | violations after detailed routing of the control logic in the kit's OpenROAD flow | at most 0 | 0 |  |  | routed cp_ctrl, OpenROAD, slow and fast cells with 5 % derate |
 | flow_setup | worst setup slack of the control logic at the slow and fast corners with 5 % derate | at least 0 ns | 0.7099 |  |  | routed cp_ctrl, OpenROAD, slow and fast cells with 5 % derate |
 | flow_hold | worst hold slack of the control logic at the slow and fast corners with 5 % derate | at least 0 ns | 0.1372 |  |  | routed cp_ctrl, OpenROAD, slow and fast cells with 5 % derate |
-| model_agreement | Python model against the transistors on pump current, UP and DN at VCTRL 0.6, 1.5 and 2.4 V | at most 3 % | 0.003 | 0.0031 | 0.0031 | Python model, fitted to block runs of the same corner |
-| ref_spur | reference spur predicted by the model | at most -60 dBc (stretch) | -100.8 | -115.8 | -96.09 | Python model, fitted to block runs of the same corner |
+| model_agreement | Python model against the transistors on pump current, UP and DN at VCTRL 0.6, 1.5 and 2.4 V | at most 3 % | 0.0033 | 0.0031 | 0.0028 | Python model, fitted to block runs of the same corner |
+| ref_spur | reference spur predicted by the model | at most -60 dBc (stretch) | -96.42 | -102.7 | -93.16 | Python model, fitted to block runs of the same corner |
 | startup | after a 10 us supply ramp, time until VDD current is within 2 % of final and VX within 10 mV of VCTRL | at most 100 us | 44.03 | 49.49 | 37.3 | startup bench, extracted cp_core, schematic of the other blocks |
-| trim_mismatch | UP/DN mismatch after trim, at the trim condition (27 C, 3.3 V, VCTRL 1.5 V, code 4), each process, every sample (schematic) | at most 1 % | 0.7553 | 0.7391 | 0.7763 | trim bench, extracted cp_core, schematic of the other blocks |
-| range_mismatch | UP/DN mismatch over VCTRL 0.6 to 2.4 V with the trim code found at 27 C (extracted core) | at most 3 % | 0.2857 | 0.2315 | 0.3305 | sweep bench, extracted cp_core, schematic of the other blocks |
-| ota_phase_margin | OTA loop phase margin, loaded as placed, at VCTRL 0.6, 1.5 and 2.4 V (extracted core) | at least 55 deg | 72.04 | 73.46 | 73.49 | ota bench, extracted cp_core, schematic of the other blocks |
-| noise_100k | output current noise at 100 kHz, both sources held on, a .noise estimate | at most 50 pA/rtHz | 22.93 | 21.36 | 23.77 | noise bench, extracted cp_core, schematic of the other blocks |
-| supply_vdd | VDD pin current, locked, code 4 | at most 1.4 mA | 1.001 |  |  | supply bench, extracted cp_core, schematic of the other blocks |
-| supply_vddl | VDDL pin current, locked, code 4 | at most 50 uA | 4.274 |  |  | supply bench, extracted cp_core, schematic of the other blocks |
+| trim_mismatch | UP/DN mismatch after trim, at the trim condition (27 C, 3.3 V, VCTRL 1.5 V, code 4), each process, every sample (schematic) | at most 1 % | 0.7798 | 0.7809 | 0.782 | trim bench, extracted cp_core, schematic of the other blocks |
+| range_mismatch | UP/DN mismatch over VCTRL 0.6 to 2.4 V with the trim code found at 27 C (extracted core) | at most 3 % | 0.3463 | 0.3007 | 0.3836 | sweep bench, extracted cp_core, schematic of the other blocks |
+| ota_phase_margin | OTA loop phase margin, loaded as placed, at VCTRL 0.6, 1.5 and 2.4 V (extracted core) | at least 55 deg | 72.03 | 73.44 | 73.49 | ota bench, extracted cp_core, schematic of the other blocks |
+| noise_100k | output current noise at 100 kHz, both sources held on, a .noise estimate | at most 50 pA/rtHz | 22.94 | 21.38 | 23.78 | noise bench, extracted cp_core, schematic of the other blocks |
+| supply_vdd | VDD pin current, locked, code 4 | at most 1.4 mA | 1.002 |  |  | supply bench, extracted cp_core, schematic of the other blocks |
+| supply_vddl | VDDL pin current, locked, code 4 | at most 50 uA | 4.272 |  |  | supply bench, extracted cp_core, schematic of the other blocks |
 | logic_bench | failures of the self-checking bench of the control logic against its model | at most 0 | 0 |  |  | RTL in Icarus |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 |  |  | RTL in Icarus |
-| ota_offset | systematic offset of the OTA in unity gain, VX against VCTRL, loaded by the core as placed (the DC loop gain is printed beside it) | at most 2 mV | 0.7707 | 1.014 | 0.9361 | ota bench, extracted cp_core, schematic of the other blocks |
-| range_current | largest error of IUP and IDN against 100 uA a code, codes 1, 4 and 7, VCTRL 1.5 V, trim 8 (schematic) | at most 3 % | 0.761 | 0.736 | 0.832 | range bench, extracted cp_core, schematic of the other blocks |
+| ota_offset | systematic offset of the OTA in unity gain, VX against VCTRL, loaded by the core as placed (the DC loop gain is printed beside it) | at most 2 mV | 0.8969 | 0.8435 | 1.05 | ota bench, extracted cp_core, schematic of the other blocks |
+| range_current | largest error of IUP and IDN against 100 uA a code, codes 1, 4 and 7, VCTRL 1.5 V, trim 8 (schematic) | at most 3 % | 0.784 | 0.772 | 0.851 | range bench, extracted cp_core, schematic of the other blocks |
 | pfd_hold | UP and DN edges with no clock edge within 5 ns before them, cp_pfd alone: both clocks held high for 20 us after a reset, then each held high while the other runs (schematic) | at most 0 | 0 | 0 | 0 | pfd_hold bench, cp_pfd schematic alone |
-| powerup_settle | after a step of RANGE from 0 to 4 with the clocks running, time until VX stays within 10 mV of VCTRL, judged over the 3.5 us after the step while the gate lines still charge (make powerup-window runs the same step to 80 us) | at most 100 us | 0.1531 | 0.1635 | 0.1251 | powerup bench, extracted cp_core, schematic of the other blocks |
+| powerup_settle | after a step of RANGE from 0 to 4 with the clocks running, time until VX stays within 10 mV of VCTRL, judged over the 3.5 us after the step while the gate lines still charge (make powerup-window runs the same step to 80 us) | at most 100 us | 0.1531 | 0.1635 | 0.1247 | powerup bench, extracted cp_core, schematic of the other blocks |
 | powerup_leakage | VDD pin current at RANGE 0 with REF and FB running, mean over the half microsecond before the step (the leakage with the clocks still held low is printed as ivdd_static_ua) | at most 1 uA | 0.1378 | 0.1212 | 0.1977 | powerup bench, extracted cp_core, schematic of the other blocks |
-| capture | charge per cycle less the zero-offset charge against pump current times offset at +-20, +-40 and +-55 ns, sign included: the detector keeps its sign and gain over the whole period (schematic PFD, extracted core) | at most 10 % | 4.41 | 4.328 | 5.039 | linearity bench, extracted cp_core, schematic of the other blocks |
+| capture | charge per cycle less the zero-offset charge against pump current times offset at +-20, +-40 and +-55 ns, sign included: the detector keeps its sign and gain over the whole period (schematic PFD, extracted core) | at most 10 % | 4.455 | 4.345 | 5.106 | linearity bench, extracted cp_core, schematic of the other blocks |
 
 <!-- end of electrical table -->
 
-The eight crossings of the specification's ranges that no locked corner holds (fs and sf at -40 and 105 C and 3.0 V, ff at 105 C and 3.0 V, ss at 105 C and 3.6 V, ff with wcs and ss with bcs passives) were run on the schematic of every block (doc/records/crossings.txt). There the trim residual is at most 0.16 %, the mismatch over VCTRL at most 0.64 %, the net charge at most 7.5 fC and the noise at most 23.8 pA/rtHz. Two budget items are missed at the crossings, while the figures that they serve are met. With the core as load the OTA offset reaches +2.04 mV at sf, 105 C, 3.0 V and VCTRL = 0.6 V against the 2 mV of its budget (doc/records/ota_crossings.txt). The PFD's UP/UPB skew reaches 17.5 ps at sf, 105 C, and its REF to UP delay exceeds the FB to DN delay by about 16 ps at every corner, against the 10 ps share of skew in the net-charge budget (doc/records/pfd_corners.txt).
+The eight crossings of the specification's ranges that no locked corner holds (fs and sf at -40 and 105 C and 3.0 V, ff at 105 C and 3.0 V, ss at 105 C and 3.6 V, ff with wcs and ss with bcs passives) were run on the schematic of every block (doc/records/crossings.txt and ota_crossings.txt). There the trim residual is at most 0.18 %, the mismatch over VCTRL at most 0.60 %, the net charge at most 9.3 fC, the noise at most 23.8 pA/rtHz and the OTA offset at most 1.69 mV. One budget item is missed while the figure that it serves is met: the PFD's UP/UPB skew reaches 17.5 ps and its DN/DNB skew 14.8 ps at sf, 105 C, against the 10 ps share of skew in the net-charge budget (doc/records/pfd_corners.txt).
 
 ## Pump current and usable range
 
@@ -119,7 +119,7 @@ The eight crossings of the specification's ranges that no locked corner holds (f
 
 At RANGE 4 the trimmed UP and DN currents stay within 1 % of their value at 1.5 V from 0.6 to 2.4 V at every corner (doc/records/pump_currents.txt, schematic). Saturation voltage grows with the square root of the code, so at the slow corner the usable range narrows as the code rises:
 
-<!-- generated range table: python3 doc/plots.py /tmp/run285 --label 'clean-clone run of 285d205'; edit the script, not the table -->
+<!-- generated range table: python3 doc/plots.py /tmp/rune668 --label 'clean-clone run of e668c70'; edit the script, not the table -->
 
 From the record doc/records/range_span_slow.txt, schematic of every block:
 
@@ -155,15 +155,15 @@ pump/trim.py holds the procedure, which the trim bench runs on every mismatch sa
 
 ![UP/DN mismatch before and after trim](plots/trim_mismatch.png)
 
-<!-- generated trim table: python3 doc/plots.py /tmp/run285 --label 'clean-clone run of 285d205'; edit the script, not the table -->
+<!-- generated trim table: python3 doc/plots.py /tmp/rune668 --label 'clean-clone run of e668c70'; edit the script, not the table -->
 
-From the clean-clone run of 285d205:
+From the clean-clone run of e668c70:
 
 | Corner | Samples | Before trim, worst | mean | sigma | After trim, worst | mean | sigma | Codes found |
 |---|---|---|---|---|---|---|---|---|
-| typ | 20 | 2.56 % | 0.97 % | 0.71 % | 0.76 % | 0.41 % | 0.22 % | 6 to 9 |
-| slow | 20 | 2.54 % | 0.96 % | 0.69 % | 0.74 % | 0.40 % | 0.23 % | 6 to 9 |
-| fast | 20 | 2.59 % | 0.99 % | 0.72 % | 0.78 % | 0.42 % | 0.22 % | 6 to 9 |
+| typ | 20 | 2.53 % | 0.97 % | 0.71 % | 0.78 % | 0.42 % | 0.23 % | 6 to 9 |
+| slow | 20 | 2.50 % | 0.96 % | 0.69 % | 0.78 % | 0.42 % | 0.23 % | 6 to 9 |
+| fast | 20 | 2.56 % | 0.99 % | 0.72 % | 0.78 % | 0.43 % | 0.23 % | 6 to 9 |
 
 <!-- end of trim table -->
 
@@ -185,15 +185,15 @@ The lock bench starts the filter and VX at 1.40 V with the VCO bench model (50 M
 
 pump/model.py predicts the pump from block simulations of the same corner. The reference spur is the net charge as an impulse train into the filter impedance at fref through Kvco = 50 MHz/V, and the in-band phase noise is the current noise times 2 pi N / Icp with both sources held on, an upper bound for a pump that conducts for under a nanosecond a cycle. The specification's stretch goal for the spur is -60 dBc.
 
-<!-- generated model table: python3 doc/plots.py /tmp/run285 --label 'clean-clone run of 285d205'; edit the script, not the table -->
+<!-- generated model table: python3 doc/plots.py /tmp/rune668 --label 'clean-clone run of e668c70'; edit the script, not the table -->
 
-From the clean-clone run of 285d205:
+From the clean-clone run of e668c70:
 
 | Corner | Reference spur | In-band phase noise at the PLL output | Net charge per cycle | Output noise at 100 kHz |
 |---|---|---|---|---|
-| typ | -100.8 dBc | -92.2 dBc/Hz | -0.94 fC | 23.1 pA/rtHz |
-| slow | -115.8 dBc | -92.8 dBc/Hz | -0.18 fC | 21.5 pA/rtHz |
-| fast | -96.1 dBc | -91.9 dBc/Hz | -1.45 fC | 23.9 pA/rtHz |
+| typ | -96.4 dBc | -92.2 dBc/Hz | -1.56 fC | 23.1 pA/rtHz |
+| slow | -102.7 dBc | -92.8 dBc/Hz | -0.83 fC | 21.5 pA/rtHz |
+| fast | -93.2 dBc | -91.9 dBc/Hz | -2.04 fC | 23.9 pA/rtHz |
 
 <!-- end of model table -->
 
