@@ -22,7 +22,7 @@ luff-pump is a trimmed charge pump and loop filter hard macro for the 1.571 GHz 
 
 `signoff` is the project's sign-off command and must be installed on the machine. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. signoff/cplf.toml judges the whole macro at typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs), with 20 fixed-seed mismatch samples at each process for the trim rows. Its transistor rows simulate the extracted cp_core (Magic, capacitance only, with its parallel units merged back into one device each) and the schematics of the other blocks. The model rows come from the Python model, fitted at each corner to block simulations of the same run, the logic rows from cp_ctrl in Icarus, and the flow rows from cp_ctrl routed in the kit's stock OpenROAD flow. signoff/cp_core.toml gives the drawn core its DRC, LVS and extraction verdicts.
 
-The last clean-clone run of `.ci/run` (commit e668c70, with ../shared read-only beside the clone and an empty HOME) ended with SIGNOFF PASS for signoff/cplf.toml (23 of 23 rows, 3 of 3 planted faults caught) and for signoff/cp_core.toml (DRC, LVS, extraction, its row and its planted fault). It took 43.6 minutes (2617 s), because record runs of the crossings and of the PFD shared the machine with it. The run before it, of 285d205, on an otherwise idle machine, took 23.4 minutes (1406 s) on 8 threads, 20.9 of them in the rows of signoff/cplf.toml, with the same benches; its circuit differed only in the width of the DN steering switches and the PFD fixtures' DN load. There the slow lock run took 14 minutes with its trim, the slow linearity run 13 and the fast netcharge run 12, beside seven other runs, and a machine twice as slow would need about 47 minutes. Every figure of the e668c70 run is in the electrical table of the datasheet (doc/datasheet.md), which doc/plots.py writes from the run's output, with the netlist each row simulated. signoff's own table calls those rows "schematic", although the netlists it simulated hold the extracted cp_core.
+The last clean-clone run of `.ci/run` (commit 2a36257, with ../shared read-only beside the clone and an empty HOME, on an otherwise idle machine) ended with SIGNOFF PASS for signoff/cplf.toml (23 of 23 rows, 3 of 3 planted faults caught) and for signoff/cp_core.toml (DRC, LVS, extraction, its row and its planted fault). It took 26.0 minutes (1559 s) on 8 threads, 23.9 of them in the rows of signoff/cplf.toml, so a machine twice as slow would need about 52 minutes. The run of e668c70, the same circuit, gave the same verdicts in 43.6 minutes beside record runs, and the idle run of 285d205, whose DN steering switches were still 5 um wide, took 23.4 minutes. Every figure of the 2a36257 run is in the electrical table of the datasheet (doc/datasheet.md), which doc/plots.py writes from the run's output, with the netlist each row simulated. signoff's own table calls those rows "schematic", although the netlists it simulated hold the extracted cp_core.
 
 Each lock run ends once every REF to FB offset has stayed within 50 ps, half the row's tolerance, for 1.5 us, and its settle time is read up to that end. A switch holds VCTRL at its start value through the operating point, which is found by gmin stepping without a first direct iteration, because at the slow corner the usual operating point failed and its transient fallback left the pump's gate lines far from their level. A run that stalls in ngspice ("timestep too small") is run again with a tighter reltol and then with first-order integration, which the bench does by itself and says in its output. The capture row reads the charge with the tester holding VCTRL at 1.5 V, because a pulse of most of a period drops up to 2 V across the filter resistor. The powerup rows judge the 3.5 us after the RANGE step, while the gate lines are still charging, and the longer window is recorded below.
 
@@ -56,7 +56,7 @@ The record targets run on the schematic of every block. `make crossings` (doc/re
 
 `make pfd` (doc/records/pfd_corners.txt) runs the PFD block bench loaded as the core now loads it. At slow and fast it gives 0.70 and 0.34 ns of full-current overlap, no truth-table error and 244 and 677 mV of static margin, and the REF to UP delay exceeds the FB to DN delay by 3.2 and 6.5 ps. Its whole run at typ lost its operating point (ngspice's transient fallback stopped at its first time point) and is recorded as failed; the zero-offset part at typ, in the mismatch samples, ran. The UP/UPB skew reaches 17.5 ps and the DN/DNB skew 14.8 ps at sf, 105 C, against the 10 ps skew share of the net-charge budget (signoff/pending). Over ten mismatch samples at typ the UP minus DN width has a sigma of 4.84 ps and a mean of +8.8 ps, part of which follows the order in which the two halves are instantiated (doc/design_notes.rst).
 
-`make currents` (doc/records/pump_currents.txt) holds the trimmed UP and DN currents at RANGE 4 within 0.5 % of their value at 1.5 V from 0.6 to 2.4 V at typ, slow and fast. `make rangespan` (doc/records/range_span_slow.txt) gives the usable range at the slow corner at every code, from 0.35 to 2.70 V at RANGE 1 to 0.59 to 2.38 V at RANGE 7. The range code sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt). The trim step is 6.24 uA, 1.56 % of the nominal current, with a DNL under 0.001 LSB, and code 8 gives the DN current within 0.15 % (doc/records/trim_codes.txt, typ). These two were made on an earlier PFD, OTA and steering switch, whose single-source test modes carry the pump current through the same sources and cascodes, and were not run again.
+`make currents` (doc/records/pump_currents.txt) holds the trimmed UP and DN currents at RANGE 4 within 0.32 % of their value at 1.5 V from 0.6 to 2.4 V at typ, slow and fast. `make rangespan` (doc/records/range_span_slow.txt) gives the usable range at the slow corner at every code, from 0.35 to 2.70 V at RANGE 1 to 0.48 to 2.38 V at RANGE 7. The range code sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt). The trim step is 6.24 uA, 1.56 % of the nominal current, with a DNL under 0.001 LSB, and code 8 gives the DN current within 0.15 % (doc/records/trim_codes.txt, typ). These two were made on an earlier PFD, OTA and steering switch, whose single-source test modes carry the pump current through the same sources and cascodes, and were not run again.
 
 Over 20 fixed-seed mismatch samples, each trimmed first, the net charge per cycle at zero phase error was at most 10.08 fC at typ (mean -3.93, sigma 2.49 fC) and 9.00 fC at slow (mean -0.34, sigma 4.28 fC), against the 15 fC design aim and the specification's 30 fC (`make netcharge-samples`, doc/records/netcharge_samples.txt). With the first FB edge 0.75 of a period late, the loop locks from VCTRL = 0.6 V and 2.4 V in 9.36 and 15.10 us at typ and 16.32 and 20.60 us at slow (`make acquisition`, doc/records/acquisition.txt). After the RANGE step from 0 to 4 with the clocks running, VX leaves VCTRL by at most 95.4 mV at typ and 64.3 mV at slow in the first microseconds and by at most 2.3 and 1.9 mV from 10 us on, and the VDD current, averaged over each reference period, settles within 2 % of its final 1000 and 989 uA after 42.7 and 45.9 us (`make powerup-window`, doc/records/powerup_window.txt). These three records were made with the 10 um UP steering switches of an earlier core and were not run again; a run of the netcharge samples on the present core was started and stopped unfinished for lack of time.
 

@@ -42,7 +42,7 @@ luff-pump is the charge pump and loop filter of the 1.571 GHz core-clock PLL of 
 | 0 | 1 | DN-only: DN is held on VCTRL and the UP source is switched off at its cascode gate |
 | 1 | 1 | both held on VCTRL, for a direct UP minus DN reading |
 
-The start-up row ramps VDD, VDDL and IREF together over 10 us with RANGE at 4. After RANGE steps from 0 to a running code the filtered gate lines charge with a time constant of about 12 us, and the pump current was within 2 % of its final value 43 us (typ) to 46 us (slow) after the step (doc/records/powerup_window.txt, schematic, recorded with the 10 um UP steering switches of an earlier core).
+The start-up row ramps VDD, VDDL and IREF together over 10 us with RANGE at 4. After RANGE steps from 0 to a running code the filtered gate lines charge with a time constant of about 12 us, and the VDD current was within 2 % of its final value 43 us (typ) to 46 us (slow) after the step (doc/records/powerup_window.txt, schematic, recorded with the 10 um UP steering switches of an earlier core).
 
 ## Control logic
 
@@ -78,9 +78,9 @@ The logic was taken through the kit's stock OpenROAD flow (flow/), at 100 MHz on
 
 Every figure below comes from one whole sign-off run of signoff/cplf.toml, named above the table. Trim rows hold 20 fixed-seed mismatch samples at each process corner, and every other transistor row is nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs). The transistor rows simulate the Magic extraction of the drawn cp_core (capacitance only) with the schematics of the other blocks, as the Source column says. Note that signoff's own table (spec/table.md) calls every such row "schematic". The figure is the worst of the samples or VCTRL points at each corner.
 
-<!-- generated electrical table: python3 doc/plots.py /tmp/rune668 --label 'clean-clone run of e668c70'; edit the script, not the table -->
+<!-- generated electrical table: python3 doc/plots.py /tmp/run2a3 --label 'clean-clone run of 2a36257'; edit the script, not the table -->
 
-From the clean-clone run of e668c70:
+From the clean-clone run of 2a36257:
 
 | Row | What it judges | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
@@ -119,19 +119,19 @@ The eight crossings of the specification's ranges that no locked corner holds (f
 
 At RANGE 4 the trimmed UP and DN currents stay within 1 % of their value at 1.5 V from 0.6 to 2.4 V at every corner (doc/records/pump_currents.txt, schematic). Saturation voltage grows with the square root of the code, so at the slow corner the usable range narrows as the code rises:
 
-<!-- generated range table: python3 doc/plots.py /tmp/rune668 --label 'clean-clone run of e668c70'; edit the script, not the table -->
+<!-- generated range table: python3 doc/plots.py /tmp/run2a3 --label 'clean-clone run of 2a36257'; edit the script, not the table -->
 
 From the record doc/records/range_span_slow.txt, schematic of every block:
 
 | RANGE | Current at 1.5 V | Usable VCTRL range |
 |---|---|---|
-| 1 | 100 uA | 0.35 to 2.70 V |
-| 2 | 200 uA | 0.31 to 2.70 V |
-| 3 | 300 uA | 0.37 to 2.65 V |
-| 4 | 400 uA | 0.42 to 2.58 V |
-| 5 | 500 uA | 0.48 to 2.51 V |
-| 6 | 600 uA | 0.53 to 2.45 V |
-| 7 | 700 uA | 0.59 to 2.38 V |
+| 1 | 101 uA | 0.35 to 2.70 V |
+| 2 | 201 uA | 0.30 to 2.70 V |
+| 3 | 301 uA | 0.33 to 2.65 V |
+| 4 | 401 uA | 0.37 to 2.58 V |
+| 5 | 500 uA | 0.41 to 2.51 V |
+| 6 | 600 uA | 0.44 to 2.45 V |
+| 7 | 700 uA | 0.48 to 2.38 V |
 
 <!-- end of range table -->
 
@@ -155,9 +155,9 @@ pump/trim.py holds the procedure, which the trim bench runs on every mismatch sa
 
 ![UP/DN mismatch before and after trim](plots/trim_mismatch.png)
 
-<!-- generated trim table: python3 doc/plots.py /tmp/rune668 --label 'clean-clone run of e668c70'; edit the script, not the table -->
+<!-- generated trim table: python3 doc/plots.py /tmp/run2a3 --label 'clean-clone run of 2a36257'; edit the script, not the table -->
 
-From the clean-clone run of e668c70:
+From the clean-clone run of 2a36257:
 
 | Corner | Samples | Before trim, worst | mean | sigma | After trim, worst | mean | sigma | Codes found |
 |---|---|---|---|---|---|---|---|---|
@@ -185,9 +185,9 @@ The lock bench starts the filter and VX at 1.40 V with the VCO bench model (50 M
 
 pump/model.py predicts the pump from block simulations of the same corner. The reference spur is the net charge as an impulse train into the filter impedance at fref through Kvco = 50 MHz/V, and the in-band phase noise is the current noise times 2 pi N / Icp with both sources held on, an upper bound for a pump that conducts for under a nanosecond a cycle. The specification's stretch goal for the spur is -60 dBc.
 
-<!-- generated model table: python3 doc/plots.py /tmp/rune668 --label 'clean-clone run of e668c70'; edit the script, not the table -->
+<!-- generated model table: python3 doc/plots.py /tmp/run2a3 --label 'clean-clone run of 2a36257'; edit the script, not the table -->
 
-From the clean-clone run of e668c70:
+From the clean-clone run of 2a36257:
 
 | Corner | Reference spur | In-band phase noise at the PLL output | Net charge per cycle | Output noise at 100 kHz |
 |---|---|---|---|---|
