@@ -20,8 +20,8 @@ OTA_POINTS = (0.6, 1.5, 2.4)
 OTA_TEST = 5e-6
 LINEARITY_OFFSETS = (50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9)
 
-# the up shifter outputs of cp_pfd each drive about 74 fF in its fixture (on DN, 49 fF, and the block's own
-# 19.4 fF), and a 10 to 90 % edge of an RC is ln 9 time constants
+# the up shifter outputs of cp_pfd each drive 74 fF in its fixture, the dn outputs 49 fF, and a 10 to 90 %
+# edge of an RC is ln 9 time constants
 LINE_LOAD = 74e-15
 STEP_RAMP = 20e-12
 HOLD = 50e-12
