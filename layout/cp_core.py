@@ -1,125 +1,19 @@
 import os
+import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Canvas  # noqa: E402
 
 GDS = "build/gds/cp_core.gds"
-
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
-          "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "tgo": (44, 0)}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
 PITCH = 3.0
 UNIT_L = 2.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("cp_core")
-cells = {}
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def hline(layer, x1, x2, y, width=0.3):
-    box(layer, x1, y - width / 2, x2, y + width / 2)
-
-
-def vline(layer, x, y1, y2, width=0.3):
-    box(layer, x - width / 2, y1, x + width / 2, y2)
-
-
-def label(layer, x, y, text):
-    top.shapes(layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
-
-
-def via(kind, x, y, below=(0.2, 0.2), above=(0.2, 0.2)):
-    lower, upper = {"via1": ("m1", "m2"), "via2": ("m2", "m3")}[kind]
-    box(kind, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(lower, x - below[0], y - below[1], x + below[0], y + below[1])
-    box(upper, x - above[0], y - above[1], x + above[0], y + above[1])
-
-
-def via1(x, y):
-    via("via1", x, y, below=(0.145, 0.145))
-
-
-def via2(x, y):
-    via("via2", x, y)
-
-
-def strip_via(strip, y):
-    # a source or drain strip is 0.16 um wide, so the pad widens it to enclose the via
-    via("via1", strip.center().x, y, below=(0.105, 0.145))
-
-
-def row_via(strip, x):
-    via("via1", x, strip.center().y, below=(0.145, 0.105))
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in cells:
-        cells[key] = layout.create_cell(name, "SG13_dev", params)
-    return cells[key]
-
-
-class Device:
-    def __init__(self, cell, trans, turned):
-        top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        along = (lambda b: b.center().y) if turned else (lambda b: b.center().x)
-        shapes = lambda layer: sorted((trans * s.dbox for s in cell.shapes(layout.layer(*LAYERS[layer])).each()), key=along)
-        self.strips = shapes("m1")
-        self.gates = shapes("poly")
-
-
-def mos(kind, w, l, fingers, x, y, turned=False):
-    # (x, y) is the lower left corner of the active area, turned or not
-    cell = pcell(kind, w=f"{w * fingers:g}u", l=f"{l:g}u", ng=str(fingers))
-    if turned:
-        return Device(cell, db.DCplxTrans(1, 90, False, x + w, y), True)
-    return Device(cell, db.DCplxTrans(1, 0, False, x, y), False)
-
-
-def gate_head(gate, side, reach=0.44):
-    if side == "below":
-        x, y = gate.center().x, gate.bottom - reach + 0.2
-        box("poly", gate.left, gate.bottom - reach, gate.right, gate.bottom)
-    elif side == "above":
-        x, y = gate.center().x, gate.top + reach - 0.2
-        box("poly", gate.left, gate.top, gate.right, gate.top + reach)
-    else:
-        x, y = gate.left - reach + 0.2, gate.center().y
-        box("poly", gate.left - reach, gate.bottom, gate.left, gate.top)
-    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box("m1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-    return x, y
-
-
-def tap(kind, x1, x2, y):
-    # a horizontal strip 1 um wide, lower edge at y
-    cell = pcell(kind, w="1u", l=f"{x2 - x1:g}u")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 90, False, x2, y)))
-
-
-def tap_to_rail(x, y, width):
-    for dx in [d for d in (-0.45, 0.0, 0.45) if abs(d) + 0.3 < width / 2]:
-        via1(x + dx, y - 0.21)
-        via1(x + dx, y + 0.21)
-        via2(x + dx, y)
-    hline("m2", x - width / 2, x + width / 2, y, 0.8)
-
-
-def rail_vias(x, y, rail_track):
-    via("via1", x, y - 0.25, below=(0.105, 0.145)) if rail_track else via2(x, y - 0.25)
-    via("via1", x, y + 0.25, below=(0.105, 0.145)) if rail_track else via2(x, y + 0.25)
-
-
-def tie_dummy(unit):
-    x, y = gate_head(unit.gates[0], "below")
-    source = unit.strips[0]
-    box("m1", source.left, y - 0.13, x + 0.13, y + 0.13)
-    box("m1", source.left, y - 0.13, source.right, source.bottom)
+canvas = Canvas("cp_core")
+top = canvas.top
+box, hline, vline, label = canvas.box, canvas.hline, canvas.vline, canvas.label
+via, via1, via2, strip_via, row_via = canvas.via, canvas.via1, canvas.via2, canvas.strip_via, canvas.row_via
+mos, gate_head, tap, tap_to_rail = canvas.mos, canvas.gate_head, canvas.tap, canvas.tap_to_rail
+rail_vias, tie_dummy = canvas.rail_vias, canvas.tie_dummy
 
 
 def quadrant(quarter):
@@ -423,8 +317,7 @@ def main():
     bound = top.dbbox()
     box("tgo", bound.left - 1.0, bound.bottom - 1.0, bound.right + 1.0, bound.top + 1.0)
 
-    layout.write(GDS)
+    canvas.write(GDS)
 
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
 main()

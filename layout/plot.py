@@ -3,8 +3,10 @@ import os
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/gds/cp_core.gds"
-PNG = "doc/cp_core_layout.png"
+# klayout -zz -rd cell=NAME picks the block
+CELL = globals().get("cell", "cp_core")
+GDS = f"build/gds/{CELL}.gds"
+PNG = f"doc/{CELL}_layout.png"
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
