@@ -20,15 +20,27 @@ logic:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# drawn blocks, each with its script layout/BLOCK.py and its configuration signoff/BLOCK.toml
+BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/cp_*.py))
+
 layout:
-	$(KLAYOUT) -r layout/cp_core.py
+	for block in $(BLOCKS); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
 
 extract: layout
-	$(SIGNOFF) extract signoff/cp_core.toml cp_core
-	$(PYTHON) layout/merge_units.py build/extracted/cp_core.spice build/extracted/cp_core_units.spice
+	for block in $(BLOCKS); do \
+	  $(SIGNOFF) extract signoff/$$block.toml $$block && \
+	  $(PYTHON) layout/merge_units.py build/extracted/$$block.spice build/extracted/$${block}_units.spice || exit 1; \
+	done
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(KLAYOUT) -r $<
+
+build/extracted/%_units.spice: build/gds/%.gds spice/%.spice signoff/%.toml layout/merge_units.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_units.py build/extracted/$*.spice $@
 
 plot: layout
-	$(KLAYOUT) -r layout/plot.py
+	for block in $(BLOCKS); do $(KLAYOUT) -rd cell=$$block -r layout/plot.py || exit 1; done
 
 flow:
 	$(PYTHON) -m flow.run
