@@ -83,7 +83,7 @@ def run(folder):
 
     bench = compile_bench(iverilog, folder, BENCH)
     reset_bench = compile_bench(iverilog, folder, RESET_BENCH)
-    output = run_bench(vvp, folder, bench, [f"+writes={writes.resolve()}"])
+    output = run_bench(vvp, folder, bench, [f"+writes={writes.resolve()}", f"+polls={trim.STATUS_POLLS}"])
     reset_output = run_bench(vvp, folder, reset_bench)
 
     failures = figure(output, "failures", BENCH.stem)

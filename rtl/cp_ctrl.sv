@@ -25,7 +25,8 @@ module cp_ctrl (
     logic bus_rst_meta, bus_rst_n;
     logic ref_rst_meta, ref_rst_n;
 
-    logic [3:0] fuse_value;
+    logic [3:0] fuse_value, fuse_shown;
+    logic [3:0] word_shown;
     logic [4:0] word_mode;
     logic [3:0] word_trim;
     logic       request;
@@ -94,8 +95,11 @@ module cp_ctrl (
     always_ff @(negedge ref_clk)
         if (request_sync != acknowledge && ref_rst_n) pin_trim_word <= word_trim;
 
-    // until the first word arrives the trim pins show the fuses
-    assign pin_trim  = loaded ? pin_trim_word : fuse_value;
+    // until the first word arrives the trim pins show the fuses, and before the bus clock has taken
+    // them (reset held, bus clock not yet running) the fuse inputs themselves
+    assign fuse_shown = bus_rst_n ? fuse_value : fuse_trim;
+    assign word_shown = bus_rst_n ? word_trim : fuse_trim;
+    assign pin_trim   = loaded ? pin_trim_word : fuse_shown;
     assign pin_range = pin_mode[2:0];
     assign pin_tm_up = pin_mode[3];
     assign pin_tm_dn = pin_mode[4];
@@ -103,7 +107,7 @@ module cp_ctrl (
     // pins are read across domains, and are steady whenever status shows the word applied
     always_comb
         case (bus_addr)
-            CONTROL: bus_rdata = {6'd0, word_mode[4:3], word_trim, 1'b0, word_mode[2:0]};
+            CONTROL: bus_rdata = {6'd0, word_mode[4:3], word_shown, 1'b0, word_mode[2:0]};
             STATUS:  bus_rdata = {15'd0, applied};
             PINS:    bus_rdata = {6'd0, pin_tm_dn, pin_tm_up, pin_trim, 1'b0, pin_range};
             default: bus_rdata = 16'd0;

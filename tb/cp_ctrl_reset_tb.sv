@@ -24,8 +24,9 @@ module cp_ctrl_reset_tb;
 
     // bus edges on even and REF edges on odd picoseconds
     bit ref_run = 1'b1;
+    bit bus_run = 1'b0;
 
-    always #5.0 bus_clk = ~bus_clk;
+    always #5.0 if (bus_run) bus_clk = ~bus_clk;
 
     initial begin
         #0.003;
@@ -66,6 +67,7 @@ module cp_ctrl_reset_tb;
     // release on a bus falling edge, then look just after it, after each synchroniser and later
     task automatic leave_reset(input string what);
         repeat (6) @(negedge bus_clk);
+        outputs({what, ", reset held"});
         rst_n = 1'b1;
         #(SETTLE);
         outputs({what, ", just after release"});
@@ -88,9 +90,23 @@ module cp_ctrl_reset_tb;
     endtask
 
     initial begin
+        // reset held with REF running and the bus clock not yet started
+        rst_n = 1'b0;
+        #(SETTLE);
+        outputs("reset held, no clock edge yet");
+        repeat (4) @(negedge ref_clk);
+        #(SETTLE);
+        outputs("reset held, REF running, no bus clock edge yet");
+        bus_run = 1'b1;
+        @(posedge bus_clk);
+        #(SETTLE);
+        outputs("reset held, after the first bus clock edge");
+        @(posedge bus_clk);
+        #(SETTLE);
+        outputs("reset held, after the second bus clock edge");
+
         // power-up reset with REF held high throughout
         ref_run = 1'b0;
-        rst_n = 1'b0;
         repeat (6) @(negedge bus_clk);
         rst_n = 1'b1;
         #(SETTLE);

@@ -11,7 +11,6 @@ module cp_ctrl_tb;
     localparam int MESSAGES = 40;
     localparam int WATCHDOG = 2_000_000;
     localparam int STOPPED_WAIT = 5000;
-    localparam int REPLAY_POLLS = 200;
     localparam int WORDS = 256;
     localparam int BURST = 8;
     localparam int SEED = 20261;
@@ -605,6 +604,8 @@ module cp_ctrl_tb;
         end_case();
     endtask
 
+    // the procedure's own sequence: REF started, the word written, STATUS polled up to its limit,
+    // PINS read, REF stopped for the reading, which the die's current settles through
     task automatic replay();
         string path;
         string line;
@@ -612,13 +613,16 @@ module cp_ctrl_tb;
         logic [15:0] words [0:WORDS-1];
         logic [15:0] data;
         int count;
+        int poll_limit;
         int polls;
         int most = 0;
         bit applied;
 
         begin_case("trim replay");
         foreach (words[index]) words[index] = 16'hxxxx;
-        if (!$value$plusargs("writes=%s", path)) begin
+        if (!$value$plusargs("polls=%d", poll_limit) || poll_limit < 1) begin
+            fail("no +polls= limit of status reads");
+        end else if (!$value$plusargs("writes=%s", path)) begin
             fail("no +writes= file of trim writes");
         end else begin
             file = $fopen(path, "r");
@@ -633,19 +637,29 @@ module cp_ctrl_tb;
             for (int index = 0; index < count && index < WORDS; index++)
                 check(!$isunknown(words[index]), $sformatf("line %0d of %s is no hex word", index + 1, path));
 
+            // a die leaves reset with blank fuses and REF stopped. REF runs two periods first, so that the
+            // generator's next edge is due within half a period of a restart
+            repeat (2) @(negedge ref_clk);
+            fuse_trim = 4'd0;
+            ref_run = 1'b0;
             reset(4);
-            repeat (4) @(negedge ref_clk);
-            cycles(1);
+            cycles(4);
+            expect_reg(PINS, 16'h0000, "PINS of a die leaving reset");
             for (int index = 0; index < count; index++) begin
+                ref_run = 1'b1;
                 write_word(words[index]);
-                poll_applied(REPLAY_POLLS, polls, applied);
-                check(applied, $sformatf("APPLIED not seen in %0d polls after %h", REPLAY_POLLS, words[index]));
+                poll_applied(poll_limit, polls, applied);
+                check(applied, $sformatf("APPLIED not seen in %0d polls after %h", poll_limit, words[index]));
                 if (polls > most) most = polls;
                 read_reg(PINS, data);
+                ref_run = 1'b0;
                 check_word(data, words[index], "PINS after a trim write");
-                check_word(pin_word(), words[index], "pin word after a trim write");
+                cycles(STOPPED_WAIT);
+                check_word(pin_word(), words[index], "pin word through a reading with REF stopped");
             end
-            $display("trim replay: %0d words, at most %0d status polls", count, most);
+            ref_run = 1'b1;
+            fuse_trim = 4'd8;
+            $display("trim replay: %0d words, at most %0d of %0d status polls", count, most, poll_limit);
         end
         end_case();
     endtask
