@@ -118,7 +118,7 @@ def say(line):
 
 def trim_die(folder):
     text = deck.compose(deck.at_trim_condition(deck.signoff_header()), deck.signoff_netlist(), deck.top_file(),
-                        body("trim", **pin_levels(trim.MIDDLE, 0, 0, high=deck.TRIM_VDDL)),
+                        body("trim", **pin_levels(trim.BLANK_FUSES, 0, 0, high=deck.TRIM_VDDL, range_code=0)),
                         title="* cplf trim at 27 C, 3.3 V")
     path = write_deck(folder, "trim", text)
     with ngspice.Session(path, folder, TRIM_TIMEOUT) as session:
@@ -128,6 +128,7 @@ def trim_die(folder):
     for mode, code, reading in result.readings:
         say(f"reading {mode} at trim {code}: {reading.current * 1e6:.3f} uA, drift {reading.drift * 100:.4f} %")
     say(f"trim code {result.code}: IUP {result.iup * 1e6:.3f} uA, IDN {result.idn * 1e6:.3f} uA")
+    say(f"retries = {trim.retries(result.readings)}")
     if tester.step_retries:
         say(f"{tester.step_retries} trim transients stalled and were run again with another integration setting")
     return result

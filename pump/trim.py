@@ -7,6 +7,8 @@ from pump.ngspice import NgspiceError, parse_figures, stalled
 NOMINAL = 400e-6
 STEP = 6e-6
 MIDDLE = 8
+# an unprogrammed fuse reads 0, so a die leaves reset at RANGE 0, TRIM 0, normal mode
+BLANK_FUSES = 0
 LOWEST = 0
 HIGHEST = 15
 
@@ -136,6 +138,11 @@ def settled_reading(tester, mode, code, nominal, log, range_code=RANGE_CODE):
                     f"after {RETRIES} retries (limit {DRIFT_LIMIT * 100:.2f} %)")
 
 
+def retries(readings):
+    """Readings taken again because they drifted: repeats of one mode and code."""
+    return len(readings) - len({(mode, code) for mode, code, _ in readings})
+
+
 def run_trim(tester, nominal=NOMINAL):
     log = []
     step = STEP * nominal / NOMINAL
@@ -163,7 +170,7 @@ class PortDie:
         self.up_gain = up_gain
         self.dn_gain = dn_gain
         self.running = False
-        self.written = control_word(0, MIDDLE)
+        self.written = control_word(0, BLANK_FUSES)
         self.pins = self.written
         self.writes = []
 
@@ -203,7 +210,7 @@ class SimTester:
     """Stands in for cp_ctrl and the tester in one ngspice run: a word written while REF runs is driven onto
     the pins from the PULSE sources V<pin>, and a reading is the current into VSMU, which holds VCTRL."""
 
-    def __init__(self, session, vddl=1.2, initial=control_word(RANGE_CODE, MIDDLE)):
+    def __init__(self, session, vddl=1.2, initial=control_word(0, BLANK_FUSES)):
         self.session = session
         self.vddl = vddl
         self.running = False

@@ -300,10 +300,10 @@ def test_sim_tester_moves_pins_and_retakes_later():
         "alter @VTRIM0[pulse] = [ 0 0 5u 2n 2n 1 2 ]",
         "alter @VTRIM1[pulse] = [ 0 0 5u 2n 2n 1 2 ]",
         "alter @VTRIM2[pulse] = [ 0 0 5u 2n 2n 1 2 ]",
-        "alter @VTRIM3[pulse] = [ 1.2 1.2 5u 2n 2n 1 2 ]",
+        "alter @VTRIM3[pulse] = [ 0 1.2 5u 2n 2n 1 2 ]",
         "alter @VRANGE0[pulse] = [ 0 0 5u 2n 2n 1 2 ]",
         "alter @VRANGE1[pulse] = [ 0 0 5u 2n 2n 1 2 ]",
-        "alter @VRANGE2[pulse] = [ 1.2 1.2 5u 2n 2n 1 2 ]",
+        "alter @VRANGE2[pulse] = [ 0 1.2 5u 2n 2n 1 2 ]",
         "tran 100n 95u 0 1u",
         "let trim_stop = time[length(time) - 1]",
         "echo trim_stop = $&trim_stop",
@@ -425,3 +425,12 @@ def test_sim_tester_does_not_retry_other_failures():
     with pytest.raises(ngspice.NgspiceError, match="unknown subckt"):
         take_reading(tester, "up", 8)
     assert [command for command in session.take() if command.startswith("tran ")] == ["tran 100n 95u 0 1u"]
+
+
+def test_retries_count_repeated_readings_only():
+    first = trim.Reading(400 * U, 0.002)
+    again = trim.Reading(400 * U, 0.0001)
+    readings = [("dn", 8, first), ("dn", 8, again), ("up", 8, again), ("up", 9, again), ("up", 7, again)]
+    assert trim.retries(readings) == 1
+    assert trim.retries(readings[2:]) == 0
+    assert trim.retries([("up", 9, first)] * 3) == 2
