@@ -8,10 +8,11 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/cp_ctrl/base/6_final.gds
 
 all: trim lock
 
-trim:
+# the whole-path benches simulate the extracted blocks, so both build them first
+trim: extract
 	$(SIGNOFF) sim $(CONFIG) trim --corner typ
 
-lock:
+lock: extract
 	$(SIGNOFF) sim $(CONFIG) lock --corner typ
 
 logic:
@@ -51,9 +52,12 @@ $(FLOW_GDS):
 flow-plot: $(FLOW_GDS)
 	$(KLAYOUT) -r flow/plot.py
 
+# the drawn blocks' own configurations are short, so they run before the whole macro, and a failure
+# in one still lets the others run
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
+
 check: test extract
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/cp_core.toml
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 rangecodes:
 	$(PYTHON) -m pump.records rangecodes

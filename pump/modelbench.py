@@ -14,8 +14,17 @@ FIRST_EDGE = 10e-9
 PULSE = 3
 
 RANGE_CODES = (1, 2, 3, 5, 6, 7, 4)
+TRIM_FIT_CODES = (1, 7, 4)
 SWEEP = (0.6, 2.4, 0.05)
 PATH_POINTS = (0.6, 1.5, 2.4)
+# whole-path points the fits never took: between the sweep's points, at the ends of the trim, and at
+# range codes 1 and 7 inside the usable VCTRL range that every code keeps at the slow corner
+BETWEEN_POINTS = (0.625, 1.525, 2.375)
+RANGE_POINTS = (1.025, 1.525, 1.975)
+PATH_SET = tuple(
+    [("up", 4, code, vctrl) for code in (trim.MIDDLE, trim.LOWEST, trim.HIGHEST) for vctrl in PATH_POINTS + BETWEEN_POINTS]
+    + [("dn", 4, trim.MIDDLE, vctrl) for vctrl in PATH_POINTS + BETWEEN_POINTS]
+    + [(mode, range_code, trim.MIDDLE, vctrl) for mode in ("up", "dn") for range_code in (1, 7) for vctrl in RANGE_POINTS])
 OTA_POINTS = (0.6, 1.5, 2.4)
 OTA_TEST = 5e-6
 LINEARITY_OFFSETS = (50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9)
@@ -31,6 +40,10 @@ NOISE_FIRST = 25e3
 NOISE_LAST = 400e3
 NOISE_AT = 100e3
 NOISE_TOLERANCE = 0.01
+
+# the short whole-path transient at zero phase error, against which the model's net charge is held
+TRANSIENT_SKIP = 10
+TRANSIENT_CYCLES = 20
 
 # passes of the bias and core fixtures against each other, and the change in master current that ends them
 PASSES = 8
@@ -296,23 +309,47 @@ def ac_figure(session, source, frequency, name, expression):
     return value
 
 
+def fit_pump(session, codes):
+    """Master currents at each range code and the output-to-master ratio swept at the last one."""
+    masters_up, masters_dn = {}, {}
+    for code in codes:
+        levels = bias_levels(session, code)
+        masters_up[code] = levels["master_up"]
+        masters_dn[code] = levels["master_dn"]
+    # the core fixture now runs on the bias's own levels at the last code
+    set_lines(session, dn=0, dnb=1, dnoff=1, dnoffb=0)
+    vctrl_up, ratio_up = ratio_sweep(session, masters_up[codes[-1]], 1)
+    set_lines(session, up=0, upb=1, upoff=1, upoffb=0, dn=1, dnb=0, dnoff=0, dnoffb=1)
+    vctrl_dn, ratio_dn = ratio_sweep(session, masters_dn[codes[-1]], -1)
+    set_lines(session, up=1, upb=0, upoff=0, upoffb=1)
+    return masters_up, masters_dn, vctrl_up, ratio_up, vctrl_dn, ratio_dn, levels
+
+
+def pump_from(masters_up, masters_dn, vctrl_up, ratio_up, vctrl_dn, ratio_dn):
+    return model.Pump(
+        model.MasterFit.fit(sorted(masters_up), [masters_up[c] for c in sorted(masters_up)]),
+        model.MasterFit.fit(sorted(masters_dn), [masters_dn[c] for c in sorted(masters_dn)]),
+        model.RatioCurve.fit(vctrl_up, ratio_up),
+        model.RatioCurve.fit(vctrl_dn, ratio_dn))
+
+
+def fit_trim_pump(folder):
+    """The pump fitted at the trim condition (27 C, 3.3 V), where the tester picks the code, with the
+    corner's process and mismatch draw."""
+    path = bench.write_deck(folder, "model_trim", deck.compose(
+        deck.at_trim_condition(deck.signoff_header()), deck.signoff_netlist(), deck.top_file(),
+        bench.body("model_blocks"), title="* cplf model block fixtures at 27 C, 3.3 V"))
+    with ngspice.Session(path, folder, SESSION_TIMEOUT) as session:
+        fitted = fit_pump(session, TRIM_FIT_CODES)
+    return pump_from(*fitted[:6])
+
+
 def fit_blocks(folder):
     path = bench.write_deck(folder, "model_blocks", deck.compose(
         deck.signoff_header(), deck.signoff_netlist(), deck.top_file(), bench.body("model_blocks"),
         title="* cplf model block fixtures"))
     with ngspice.Session(path, folder, SESSION_TIMEOUT) as session:
-        masters_up, masters_dn = {}, {}
-        for code in RANGE_CODES:
-            levels = bias_levels(session, code)
-            masters_up[code] = levels["master_up"]
-            masters_dn[code] = levels["master_dn"]
-        # the loop ends at range 4, so the core fixture now runs on the bias's own code-4 levels
-
-        set_lines(session, dn=0, dnb=1, dnoff=1, dnoffb=0)
-        vctrl_up, ratio_up = ratio_sweep(session, masters_up[4], 1)
-        set_lines(session, up=0, upb=1, upoff=1, upoffb=0, dn=1, dnb=0, dnoff=0, dnoffb=1)
-        vctrl_dn, ratio_dn = ratio_sweep(session, masters_dn[4], -1)
-        set_lines(session, up=1, upb=0, upoff=0, upoffb=1)
+        masters_up, masters_dn, vctrl_up, ratio_up, vctrl_dn, ratio_dn, levels = fit_pump(session, RANGE_CODES)
 
         session.command("alter vcore_force dc=1.5")
         c_up = ac_figure(session, "icore_su", 100e9, "c_up", "imag(1 / v(xcore.su)) / (2 * pi * 100e9)")
@@ -454,29 +491,57 @@ def fit_noise(folder, corners):
 
 # whole path on transistors
 
-def path_readings(folder):
+def path_name(mode, range_code, code, vctrl):
+    return f"{mode}_r{range_code}_t{code}_{vctrl:.3f}".replace(".", "v")
+
+
+def path_readings(folder, points=PATH_SET):
+    """Whole-path UP-only and DN-only currents at (mode, range, trim, vctrl) points, each an operating point."""
     lines = []
-    for mode, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+    for mode, range_code, code, vctrl in points:
+        up, dn = (1, 0) if mode == "up" else (0, 1)
         lines += [f"alter etm_up gain={up}", f"alter etm_dn gain={dn}"]
-        for vctrl in PATH_POINTS:
-            name = f"{mode}_{point_name(vctrl)}"
-            lines += [f"alter vsmu dc={vctrl}", "op",
-                      "let reading = i(vsmu)", "let node = v(vctrl)",
-                      f'echo "path_{name} = $&reading"', f'echo "path_vctrl_{name} = $&node"']
+        lines += [f"alter erange{bit} gain={range_code >> bit & 1}" for bit in range(3)]
+        lines += [f"alter etrim{bit} gain={code >> bit & 1}" for bit in range(4)]
+        name = path_name(mode, range_code, code, vctrl)
+        lines += [f"alter vsmu dc={vctrl}", "op",
+                  "let reading = i(vsmu)", "let node = v(vctrl)",
+                  f'echo "path_{name} = $&reading"', f'echo "path_vctrl_{name} = $&node"']
     path = bench.write_deck(folder, "model_path", deck.compose(
         deck.signoff_header(), deck.signoff_netlist(), deck.top_file(),
         bench.body("model_path", READINGS="\n".join(lines)), title="* cplf model whole-path readings"))
-    names = [f"{mode}_{point_name(vctrl)}" for mode in ("up", "dn") for vctrl in PATH_POINTS]
+    names = {path_name(*point): point for point in points}
     figures = ngspice.parse_figures(bench.run_deck(path, folder, RUN_TIMEOUT),
                                     required=[f"path_{name}" for name in names] + [f"path_vctrl_{name}" for name in names])
 
     readings = {}
-    for name in names:
+    for name, point in names.items():
         current = figures[f"path_{name}"]
-        if (current > 0) != name.startswith("up") or current == 0:
+        if (current > 0) != (point[0] == "up") or current == 0:
             raise BenchError(f"the whole path reads {current:.4g} A in {name}, the wrong sign")
-        readings[name] = (figures[f"path_vctrl_{name}"], abs(current))
+        readings[point] = (figures[f"path_vctrl_{name}"], abs(current))
     return readings
+
+
+def predicted_current(pump, point, vctrl):
+    mode, range_code, code, _ = point
+    return pump.up(vctrl, code, range_code) if mode == "up" else pump.dn(vctrl, range_code)
+
+
+def transient_charge(folder, code):
+    """Signed net charge per cycle of the whole path at zero phase error, from a short run of the
+    netcharge bench's deck with the tester's code."""
+    start = bench.FIRST_EDGE + (TRANSIENT_SKIP + 0.5) * PERIOD
+    stop = start + TRANSIENT_CYCLES * PERIOD
+    path = bench.corner_deck(folder, "netcharge", TSTOP=f"{stop + PERIOD / 2:.6e}", TFROM=f"{start:.6e}",
+                             TTO=f"{stop:.6e}", **bench.pin_levels(code, 0, 0))
+    figures = ngspice.parse_figures(bench.run_deck(path, folder), required=("charge_total",))
+    return figures["charge_total"] / TRANSIENT_CYCLES
+
+
+def conduction_fraction(pulses):
+    """Share of the reference period in which each source drives the output in lock."""
+    return pulses.width * FREF
 
 
 # the bench
@@ -486,15 +551,11 @@ def run_model(folder):
     pulses = fit_pfd(folder)
     fits, simulated_noise = fit_noise(folder, blocks.corners)
 
-    pump = model.Pump(
-        model.MasterFit.fit(sorted(blocks.masters_up), [blocks.masters_up[c] for c in sorted(blocks.masters_up)]),
-        model.MasterFit.fit(sorted(blocks.masters_dn), [blocks.masters_dn[c] for c in sorted(blocks.masters_dn)]),
-        model.RatioCurve.fit(blocks.vctrl_up, blocks.ratio_up),
-        model.RatioCurve.fit(blocks.vctrl_dn, blocks.ratio_dn))
+    pump = pump_from(blocks.masters_up, blocks.masters_dn, blocks.vctrl_up, blocks.ratio_up,
+                     blocks.vctrl_dn, blocks.ratio_dn)
 
-    # the model trims itself by the tester's rule on its own currents at this corner, not at 27 C and
-    # 3.3 V as the tester does, so the residual that enters the net charge is this corner's own
-    code = pump.trim_code()
+    # the tester's rule on the model's currents at the trim condition, then every figure at this corner
+    code = fit_trim_pump(folder).trim_code()
     iup, idn = pump.up(1.5, code), pump.dn(1.5)
     offset, gm = blocks.ota[1.5]
 
@@ -503,36 +564,45 @@ def run_model(folder):
     switched = fit_injection(folder, blocks, pulses, code)
     injection = switched - (iup - idn) * pulses.width
     charge = model.charge_at_zero(iup, idn, pulses.width, pulses.skew, blocks.c_up, blocks.c_dn, offset, gm, injection)
+    simulated_charge = transient_charge(folder, code)
 
     readings = path_readings(folder)
-    predicted = {name: (pump.up(vctrl) if name.startswith("up") else pump.dn(vctrl))
-                 for name, (vctrl, _) in readings.items()}
-    measured = {name: current for name, (_, current) in readings.items()}
+    predicted = {point: predicted_current(pump, point, vctrl) for point, (vctrl, _) in readings.items()}
+    measured = {point: current for point, (_, current) in readings.items()}
     error, worst = model.worst_error_pct(predicted, measured)
 
-    # both sources are held on in the .noise estimate, though in lock each conducts only for
-    # the reset pulse, so the noise and the phase noise below are an upper bound
+    # both sources are held on in the .noise estimate, though in lock each conducts only for the reset
+    # pulse. the locked figure scales the noise power by that fraction, which holds for the white parts;
+    # the gate-line parts lie far below fref and scale by its square, so it is an upper estimate too
     noise = model.total_noise(fits, NOISE_AT)
     icp = (iup + idn) / 2
     spur = model.spur_dbc(charge.total, blocks.impedance)
     phase_noise = model.pll_phase_noise_dbc_hz(noise, icp)
+    fraction = conduction_fraction(pulses)
+    locked_phase_noise = model.pll_phase_noise_dbc_hz(noise * math.sqrt(fraction), icp)
     linearity = model.linearity_error_pct([sign * offset_time for offset_time in LINEARITY_OFFSETS for sign in (1, -1)],
                                           iup, idn, blocks.c_up, blocks.c_dn, blocks.c_vx)
 
-    say("transistor readings, whole path (cplf as signoff supplies it), operating points at range 4, trim 8")
-    for name, (vctrl, current) in readings.items():
+    say("transistor readings, whole path (cplf as signoff supplies it), operating points")
+    for point, (vctrl, current) in readings.items():
+        name = path_name(*point)
         say(f"path_{name}_ua = {current * 1e6:.4f}")
         say(f"path_vctrl_{name} = {vctrl:.4f}")
     say("block simulation, cp_bias, cp_core and the gate filters in one .noise fixture, both sources on")
     say(f"noise_fixture_100k_pa = {simulated_noise * 1e12:.4f}")
+    say(f"whole-path transient at zero phase error, {TRANSIENT_CYCLES} cycles after {TRANSIENT_SKIP}, trim {code}")
+    say(f"transient_charge_fc = {simulated_charge * 1e15:.4f}")
 
     say("every figure below comes from the Python model (pump/model.py), fitted to block simulations at this corner")
-    for name, current in predicted.items():
-        say(f"model_{name}_ua = {current * 1e6:.4f}")
+    for point, current in predicted.items():
+        say(f"model_{path_name(*point)}_ua = {current * 1e6:.4f}")
     say(f"current_error_pct = {error:.4f}")
-    say(f"model worst point: {worst}")
+    say(f"model worst point: {path_name(*worst)}")
+    say(f"charge_error_fc = {abs(charge.total - simulated_charge) * 1e15:.4f}")
     say(f"spur_dbc = {spur:.3f}")
     say(f"pll_phase_noise_dbc_hz = {phase_noise:.3f}")
+    say(f"conduction_fraction = {fraction:.5f}")
+    say(f"pll_phase_noise_locked_dbc_hz = {locked_phase_noise:.3f}")
     say(f"net_charge_fc = {abs(charge.total) * 1e15:.4f}")
     say(f"signed_net_charge_fc = {charge.total * 1e15:.4f}")
     say(f"charge_mismatch_fc = {charge.mismatch * 1e15:.4f}")
@@ -549,6 +619,7 @@ def run_model(folder):
     for part, corner in blocks.corners.items():
         say(f"{part}_corner_khz = {corner * 1e-3:.4f}")
     say(f"trim_code = {code}")
+    say(f"trim_code_at_corner = {pump.trim_code()}")
     say(f"iup_1v5_ua = {iup * 1e6:.4f}")
     say(f"idn_1v5_ua = {idn * 1e6:.4f}")
     say(f"di_1v5_ua = {(iup - idn) * 1e6:.4f}")

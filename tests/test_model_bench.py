@@ -252,18 +252,39 @@ def test_pulses_fail_on_a_missing_time():
 
 # whole-path readings, on canned ngspice output
 
-def path_output(up=4.0e-4, dn=-4.0e-4, skip=None, garble=None):
+POINTS = (("up", 4, 8, 0.6), ("up", 4, 0, 1.525), ("up", 7, 8, 1.025), ("dn", 4, 8, 2.4), ("dn", 1, 8, 1.975))
+
+
+def path_output(up=4.0e-4, dn=-4.0e-4, skip=None, garble=None, points=POINTS):
     lines = []
-    for mode, current, vctrl in (("up", up, 0.004), ("dn", dn, -0.004)):
-        for point in ("0v6", "1v5", "2v4"):
-            name = f"{mode}_{point}"
-            level = float(point.replace("v", ".")) + vctrl
-            lines += [f"path_{name} = {current:.6e}", f"path_vctrl_{name} = {level:.4f}"]
+    for point in points:
+        current, shift = (up, 0.004) if point[0] == "up" else (dn, -0.004)
+        name = modelbench.path_name(*point)
+        lines += [f"path_{name} = {current:.6e}", f"path_vctrl_{name} = {point[3] + shift:.4f}"]
     if skip:
         lines = [line for line in lines if not line.startswith(skip + " ")]
     if garble:
         lines = [f"{garble} = " if line.startswith(garble + " ") else line for line in lines]
     return "\n".join(lines)
+
+
+def test_path_names_tell_every_field():
+    assert modelbench.path_name("up", 4, 15, 0.625) == "up_r4_t15_0v625"
+    assert modelbench.path_name("dn", 1, 8, 1.5) == "dn_r1_t8_1v500"
+    names = {modelbench.path_name(*point) for point in modelbench.PATH_SET}
+    assert len(names) == len(modelbench.PATH_SET)
+
+
+def test_path_set_reaches_past_the_fit():
+    codes = {point[2] for point in modelbench.PATH_SET}
+    ranges = {point[1] for point in modelbench.PATH_SET}
+    levels = {point[3] for point in modelbench.PATH_SET}
+    assert {0, 8, 15} <= codes
+    assert {1, 4, 7} <= ranges
+    assert {0.6, 1.5, 2.4} <= levels
+    start, stop, step = modelbench.SWEEP
+    between = [level for level in levels if abs((level - start) / step - round((level - start) / step)) > 0.1]
+    assert len(between) >= 3
 
 
 @pytest.fixture
@@ -281,19 +302,31 @@ def canned_path(tmp_path, monkeypatch):
 
 def test_path_readings_take_magnitudes_and_vctrl(tmp_path, canned_path):
     canned_path.append(path_output())
-    readings = modelbench.path_readings(tmp_path)
-    assert readings["up_1v5"] == pytest.approx((1.504, 4.0e-4))
-    assert readings["dn_2v4"] == pytest.approx((2.396, 4.0e-4))
-    assert len(readings) == 6
+    readings = modelbench.path_readings(tmp_path, POINTS)
+    assert readings[("up", 4, 0, 1.525)] == pytest.approx((1.529, 4.0e-4))
+    assert readings[("dn", 4, 8, 2.4)] == pytest.approx((2.396, 4.0e-4))
+    assert len(readings) == 5
     text = (tmp_path / "model_path.sp").read_text()
-    assert text.count("\nop\n") == 6
+    assert text.count("\nop\n") == 5
+    assert "alter etrim0 gain=0" in text and "alter erange2 gain=1" in text and "alter erange0 gain=1" in text
     assert "@" not in text.replace("@vsmu", "")
 
 
+def test_path_readings_set_each_pin_of_the_point(tmp_path, canned_path):
+    point = ("up", 7, 5, 1.025)
+    canned_path.append(path_output(points=(point,)))
+    modelbench.path_readings(tmp_path, (point,))
+    lines = (tmp_path / "model_path.sp").read_text().splitlines()
+    assert [line for line in lines if line.startswith("alter e")] == [
+        "alter etm_up gain=1", "alter etm_dn gain=0",
+        "alter erange0 gain=1", "alter erange1 gain=1", "alter erange2 gain=1",
+        "alter etrim0 gain=1", "alter etrim1 gain=0", "alter etrim2 gain=1", "alter etrim3 gain=0"]
+
+
 @pytest.mark.parametrize("output, error", [
-    (path_output(skip="path_dn_2v4"), ngspice.NgspiceError),
-    (path_output(skip="path_vctrl_up_0v6"), ngspice.NgspiceError),
-    (path_output(garble="path_up_1v5"), ngspice.NgspiceError),
+    (path_output(skip="path_dn_r4_t8_2v400"), ngspice.NgspiceError),
+    (path_output(skip="path_vctrl_up_r4_t8_0v600"), ngspice.NgspiceError),
+    (path_output(garble="path_up_r4_t0_1v525"), ngspice.NgspiceError),
     ("", ngspice.NgspiceError),
     (path_output(up=-4.0e-4), BenchError),
     (path_output(dn=4.0e-4), BenchError),
@@ -302,7 +335,34 @@ def test_path_readings_take_magnitudes_and_vctrl(tmp_path, canned_path):
 def test_path_readings_fail_on_missing_garbled_or_wrong_output(tmp_path, canned_path, output, error):
     canned_path.append(output)
     with pytest.raises(error):
-        modelbench.path_readings(tmp_path)
+        modelbench.path_readings(tmp_path, POINTS)
+
+
+def test_predicted_current_takes_the_points_trim_and_range():
+    pump = model.Pump(model.MasterFit(12.5e-6, 0.0, 0.0), model.MasterFit(12.5e-6, 0.0, 0.0),
+                      model.RatioCurve.fit([0.6, 2.4], [8.0, 8.0]), model.RatioCurve.fit([0.6, 2.4], [8.0, 8.0]))
+    assert modelbench.predicted_current(pump, ("up", 4, 8, 1.5), 1.5) == pytest.approx(400e-6)
+    assert modelbench.predicted_current(pump, ("up", 4, 0, 1.5), 1.5) == pytest.approx(350e-6)
+    assert modelbench.predicted_current(pump, ("up", 7, 15, 1.5), 1.5) == pytest.approx(700e-6 * 71 / 64)
+    assert modelbench.predicted_current(pump, ("dn", 1, 15, 1.5), 1.5) == pytest.approx(100e-6)
+
+
+def test_transient_charge_is_per_cycle_and_signed(tmp_path, canned_path):
+    canned_path.append(f"charge_total = {-60e-15:.6e}")
+    assert modelbench.transient_charge(tmp_path, 9) == pytest.approx(-60e-15 / modelbench.TRANSIENT_CYCLES)
+    text = (tmp_path / "netcharge.sp").read_text()
+    assert "@" not in text.replace("@c.", "")
+
+
+def test_transient_charge_fails_without_its_figure(tmp_path, canned_path):
+    canned_path.append("vx_mean = 1e-3")
+    with pytest.raises(ngspice.NgspiceError):
+        modelbench.transient_charge(tmp_path, 8)
+
+
+def test_conduction_fraction_is_width_over_period():
+    pulses = modelbench.Pulses(1.0e-9, 0.8e-9, 0.5e-9, {})
+    assert modelbench.conduction_fraction(pulses) == pytest.approx(0.9e-9 * 16.368e6)
 
 
 def test_pfd_fixture_fails_on_a_missing_figure(tmp_path, canned_path):

@@ -1,5 +1,4 @@
-* whole path, range 4, trim 8, pins through the tester's 1 kohm; the test-mode pins follow HIGH
-* through a gain of 1 or 0
+* whole path, pins through the tester's 1 kohm; every control pin follows HIGH through a gain of 1 or 0
 VSUPPLY VDDS 0 {vdd}
 RSUPPLY VDDS VDD 1
 VSUPPLYL VDDLS 0 {vddl}
@@ -11,13 +10,20 @@ ETM_UP TM_UPS 0 HIGH 0 1
 ETM_DN TM_DNS 0 HIGH 0 0
 RTM_UP TM_UPS TM_UP 1k
 RTM_DN TM_DNS TM_DN 1k
-RRANGE2 HIGH RANGE2 1k
-RRANGE1 0 RANGE1 1k
-RRANGE0 0 RANGE0 1k
-RTRIM3 HIGH TRIM3 1k
-RTRIM2 0 TRIM2 1k
-RTRIM1 0 TRIM1 1k
-RTRIM0 0 TRIM0 1k
+ERANGE2 RANGE2S 0 HIGH 0 1
+ERANGE1 RANGE1S 0 HIGH 0 0
+ERANGE0 RANGE0S 0 HIGH 0 0
+ETRIM3 TRIM3S 0 HIGH 0 1
+ETRIM2 TRIM2S 0 HIGH 0 0
+ETRIM1 TRIM1S 0 HIGH 0 0
+ETRIM0 TRIM0S 0 HIGH 0 0
+RRANGE2 RANGE2S RANGE2 1k
+RRANGE1 RANGE1S RANGE1 1k
+RRANGE0 RANGE0S RANGE0 1k
+RTRIM3 TRIM3S TRIM3 1k
+RTRIM2 TRIM2S TRIM2 1k
+RTRIM1 TRIM1S TRIM1 1k
+RTRIM0 TRIM0S TRIM0 1k
 
 * clocks held low
 RREF 0 REF 50
