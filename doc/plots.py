@@ -601,7 +601,7 @@ def mismatch_table(run_data):
 
 
 def span_table(records):
-    lines = ["| RANGE | Current at 1.5 V | Usable VCTRL range |", "|---|---|---|"]
+    lines = ["| RANGE | DN current at 1.5 V | Usable VCTRL range |", "|---|---|---|"]
     for code, span in sorted(records["span"].items()):
         top = span["both"][1]
         lines.append(f"| {code} | {span['dn_ua']:.0f} uA | {span['both'][0]:.2f} to {top:.2f} V |")

@@ -31,7 +31,7 @@ luff-pump is the charge pump and loop filter of the 1.571 GHz core-clock PLL of 
 | IREF | input | VDD | 50 uA reference current, pushed into the pin |
 | REF, FB | input | VDDL | 16.368 MHz reference and divided VCO clock |
 | RANGE[2:0] | input | VDDL | pump current RANGE x 100 uA, 0 is off (driven by cp_ctrl) |
-| TRIM[3:0] | input | VDDL | UP current (0.88 + 0.015 TRIM) x nominal, 8 is nominal (driven by cp_ctrl) |
+| TRIM[3:0] | input | VDDL | UP current (56 + TRIM) / 64 x nominal, 8 is nominal (driven by cp_ctrl) |
 | TM_UP, TM_DN | input | VDDL | test mode, below (driven by cp_ctrl) |
 | VCTRL | analog | VDD | pump output, loop filter and VCO control, tester force pin |
 
@@ -123,7 +123,7 @@ At RANGE 4 the trimmed UP and DN currents stay within 1 % of their value at 1.5 
 
 From the record doc/records/range_span_slow.txt, schematic of every block:
 
-| RANGE | Current at 1.5 V | Usable VCTRL range |
+| RANGE | DN current at 1.5 V | Usable VCTRL range |
 |---|---|---|
 | 1 | 101 uA | 0.35 to 2.70 V |
 | 2 | 201 uA | 0.30 to 2.70 V |
