@@ -518,6 +518,7 @@ def plot_span(plt, records, label):
 
 CONFIGURATION = DOC.parent / "signoff" / "cplf.toml"
 DATASHEET = DOC / "datasheet.md"
+README = DOC.parent / "README.md"
 BLOCK_START = "<!-- generated {name}:"
 BLOCK_END = "<!-- end of {name} -->"
 OWN_SOURCES = {
@@ -528,17 +529,18 @@ OWN_SOURCES = {
 }
 
 
-def sign_off_rows():
+def sign_off_rows(configuration=None):
     # the included limits come first, as signoff lists them
+    configuration = configuration or CONFIGURATION
     rows = []
-    files = [CONFIGURATION]
+    files = [configuration]
     while files:
         data = tomllib.loads(read_text(files.pop(0)))
         if "include" in data:
             files.append(DOC.parent / data["include"])
         rows = data.get("spec", []) + rows
     if not rows:
-        raise PlotError(f"{CONFIGURATION} and its includes hold no [[spec]] row")
+        raise PlotError(f"{configuration} and its includes hold no [[spec]] row")
     return rows
 
 
@@ -587,6 +589,47 @@ def electrical_table(run):
     return "\n".join(lines) + "\n"
 
 
+# results of every configuration, for the README
+
+RESULT_KINDS = {"model": "model", "logic": "RTL in Icarus", "flow": "routed cp_ctrl"}
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    text = f"at most {number(row['max'])} {unit}" if "max" in row else f"at least {number(row['min'])} {unit}"
+    return text.strip() + (" (stretch)" if row.get("stretch") else "")
+
+
+def result_netlist(run, bench, line):
+    if bench in RESULT_KINDS:
+        return RESULT_KINDS[bench]
+    if line["netlist"] == "layout":
+        return "extracted"
+    folder = Path(run, "spec", bench)
+    corner = line["where"].split()[0]
+    candidates = sorted(folder.glob(f"{corner}*")) if folder.is_dir() else []
+    if not candidates:
+        raise PlotError(f"{folder} holds no run at {corner}")
+    return netlist_of(candidates[0])
+
+
+def results_table(runs):
+    """Each row of each (configuration, run folder) pair with its limit, its worst figure and where that lies."""
+    lines = ["| Row | Limit | Worst | At | Netlist |", "|---|---|---|---|---|"]
+    for configuration, run in runs:
+        values = list(csv.DictReader(read_text(Path(run, "spec", "values.csv")).splitlines()))
+        for row in sign_off_rows(configuration):
+            name, bench = row["name"], row["figure"].partition(".")[0]
+            found = [line for line in values if line["row"] == name]
+            if not found:
+                raise PlotError(f"{run}/spec/values.csv has no figure for the row {name}")
+            pick = max if "max" in row else min
+            worst = pick(found, key=lambda line: float(line["value"]))
+            lines.append(f"| {name} | {limit_text(row)} | {number(float(worst['value']))} | {worst['where']} "
+                         f"| {result_netlist(run, bench, worst)} |")
+    return "\n".join(lines) + "\n"
+
+
 def mismatch_table(run_data):
     lines = ["| Corner | Samples | Before trim, worst | mean | sigma | After trim, worst | mean | sigma | Codes found |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -616,6 +659,16 @@ def model_table(run_data):
         lines.append(f"| {corner} | {model['spur_dbc']:.1f} dBc | {model['pll_phase_noise_dbc_hz']:.1f} dBc/Hz "
                      f"| {model['signed_net_charge_fc']:.2f} fC | {model['noise_100k_pa']:.1f} pA/rtHz |")
     return "\n".join(lines) + "\n"
+
+
+def configuration_runs(run):
+    """The whole macro's run first, then each drawn block's configuration with its run folder beside it."""
+    runs = [(CONFIGURATION, Path(run))]
+    for configuration in sorted(CONFIGURATION.parent.glob("*.toml")):
+        if configuration == CONFIGURATION or configuration.name.endswith(".limits.toml"):
+            continue
+        runs.append((configuration, Path(run).parent / configuration.stem))
+    return runs
 
 
 def write_tables(datasheet, tables, command):
@@ -666,6 +719,8 @@ def main(arguments):
                   "range table": (span_source, span_table(records)),
                   "model table": (options.label, model_table(run_data))}
         datasheet = write_tables(DATASHEET, tables, command)
+        readme = write_tables(README, {"results table": (options.label, results_table(configuration_runs(options.run)))},
+                              command)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
@@ -673,6 +728,7 @@ def main(arguments):
     paths = draw(run_data, records, options.label)
     (PLOTS / "summary.txt").write_text(text)
     DATASHEET.write_text(datasheet)
+    README.write_text(readme)
     print(text, end="")
     for path in paths:
         print(f"wrote {path.relative_to(DOC.parent)} ({path.stat().st_size / 1024:.0f} kB)")

@@ -241,6 +241,30 @@ def test_electrical_table_without_a_figure_fails(tmp_path, monkeypatch):
         plots.electrical_table(run_folder(tmp_path))
 
 
+def test_results_table_gives_each_rows_worst_and_where(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "CONFIGURATION", CASES / "rows.toml")
+    table = plots.results_table([(CASES / "rows.toml", table_run(tmp_path))]).splitlines()
+    assert table[0] == "| Row | Limit | Worst | At | Netlist |"
+    assert table[2] == "| lock | at most 15 us | 11.86 | slow | extracted cp_core, schematic of the other blocks |"
+    assert table[3].startswith("| trim_mismatch | at most 1 % | 0.402 | ")
+    assert table[4] == "| logic_bench | at most 0 | 0 | typ | RTL in Icarus |"
+
+
+def test_results_table_takes_the_lowest_figure_of_a_min_row(tmp_path):
+    run = tmp_path / "block"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nmargin,typ,71.2,deg,layout\n"
+                                              "margin,slow,58.4,deg,layout\nmargin,fast,64.9,deg,layout\n")
+    configuration = tmp_path / "block.toml"
+    configuration.write_text('[[spec]]\nname = "margin"\nfigure = "bench.margin_deg"\nmin = 55.0\nunit = "deg"\n'
+                             'about = "phase margin"\n')
+    table = plots.results_table([(configuration, run)]).splitlines()
+    assert table[2] == "| margin | at least 55 deg | 58.4 | slow | extracted |"
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nother,typ,1,,layout\n")
+    with pytest.raises(plots.PlotError, match="no figure for the row margin"):
+        plots.results_table([(configuration, run)])
+
+
 def test_tables_replace_the_blocks_between_their_markers():
     tables = {"electrical table": ("known run", "| a |\n"), "trim table": ("known record", "| b |\n")}
     text = plots.write_tables(CASES / "datasheet.md", tables, "python3 doc/plots.py RUN")
