@@ -19,4 +19,8 @@ view.zoom_fit()
 for props in view.each_layer():
     if props.source_layer in (14, 32, 40, 44, 51, 63) or props.source_datatype != 0:
         props.visible = False
-view.save_image_with_options(PNG, 800, 1000, 0, 2, 0, db.DBox(), False)
+# 800 pixels on the long side, the other side as the cell
+bound = view.active_cellview().cell.dbbox()
+scale = 800 / max(bound.width(), bound.height())
+width, height = max(200, round(bound.width() * scale)), max(200, round(bound.height() * scale))
+view.save_image_with_options(PNG, width, height, 0, 2, 0, db.DBox(), False)
