@@ -14,8 +14,8 @@ Xtail_p tail_p VBO VDD VDD sg13_hv_pmos w=20u l=1u ng=2 m=12 $ 120 uA
 Xinput_p1 fold_p1 INP tail_p VDD sg13_hv_pmos w=400u l=1u ng=20 $ low overdrive, 0.9 mS at 60 uA, 400 um2 for matching
 Xinput_p2 fold_p2 INN tail_p VDD sg13_hv_pmos w=400u l=1u ng=20 $ as input_p1
 Xtail_n tail_n vbn VSS VSS sg13_hv_nmos w=10u l=2u m=10 $ 100 uA
-Xinput_n1 fold_n1 INP tail_n VSS sg13_hv_nmos w=300u l=1u ng=15 $ low overdrive, 1.1 mS at 50 uA, 300 um2 for matching
-Xinput_n2 fold_n2 INN tail_n VSS sg13_hv_nmos w=300u l=1u ng=15 $ as input_n1
+Xinput_n1 fold_n1 INP tail_n VSS sg13_hv_nmos w=300u l=1u ng=16 $ low overdrive, 1.1 mS at 50 uA, 300 um2 for matching, 16 fingers for the common-centroid row
+Xinput_n2 fold_n2 INN tail_n VSS sg13_hv_nmos w=300u l=1u ng=16 $ as input_n1
 
 * tail current switch
 * the pmos pair's tail current goes to the nmos tail from about 1.65 V at slow (2.0 V at typical),
