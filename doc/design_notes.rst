@@ -320,3 +320,8 @@ A block configuration that lists a schematic cell
 -------------------------------------------------
 
 The master-current row of signoff/cp_bias.toml first listed cp_gatefilter, still a schematic, beside the drawn cp_bias and cp_core, and signoff judged the row "met on the schematic", which fails a row of an analog configuration. The bench now ties the core's gate lines to IMP and IMN, which is the filter's DC state because its resistors carry no DC current, and the configuration lists only drawn cells.
+
+Shorted dummies with a lump of junction area
+--------------------------------------------
+
+With the drawn cp_ota in the whole path, the OTA bench at typ and VCTRL = 2.4 V gave 3.56 mV of offset against 0.90 mV on the block bench. Its operating point had failed by every method, and ngspice's transient fallback had left the UP gate line 40 mV from its DC level. Magic gives the end dummies of the input rows, whose drain, gate and source all sit on the tail, the leftover junction area of the shared tail strip (0.86 mm of perimeter on one of them), and layout/merge_units.py kept them because their bulk sits on a rail. Such a dummy carries no current and LVS leaves it out. The merge now drops every device whose drain, gate and source share one net, and the whole-path operating point converges at all nine points of the OTA bench (offset 1.06 mV at worst).

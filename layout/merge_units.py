@@ -3,8 +3,11 @@
 Magic writes one device a finger, so the 151 array units and the cascode fingers cost one PSP
 instance each in every whole-path transient. Units that share nets, size and junction areas are
 one device of m units, which simulates the same and keeps one mismatch draw per schematic device.
-Dummies with every terminal on one net carry no current and are left out, as LVS leaves them out.
-Wire capacitors and every other line are kept as Magic wrote them.
+Dummies whose drain, gate and source sit on one net carry no current and are left out, as LVS leaves them
+out, whatever their bulk. Magic hands such a dummy the leftover junction area of a shared strip (0.86 mm of
+perimeter on one OTA tail), which stalled the whole-path operating point.
+Wire capacitors, the kit's other devices (a MIM capacitor, a resistor, a bipolar) and every other line are
+kept as Magic wrote them. A device line of any other model is refused.
 """
 import re
 import sys
@@ -13,6 +16,8 @@ from pathlib import Path
 
 MOS = re.compile(r"(?i)^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_[lh]v_[np]mos)\s+(.*)$")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+# kit devices other than MOS, which are not merged: each stays one line, as Magic wrote it
+KIT_OTHER = {"cap_cmim", "cap_rfcmim", "rppd", "rhigh", "rsil", "npn13g2", "npn13g2l", "npn13g2v", "pnpmpa"}
 
 
 class MergeError(ValueError):
@@ -39,13 +44,23 @@ def device_key(line):
     return (model, drain, gate, source, bulk, tuple(sorted(values.items()))), count
 
 
+def kit_other(line):
+    """A kit device that is no MOS: nets, its model, then readable parameters."""
+    words = line.split()
+    names = [word for word in words[1:] if "=" not in word]
+    if len(names) < 3 or names[-1].lower() not in KIT_OTHER or words[len(names)] != names[-1]:
+        return False
+    parameters(" ".join(words[len(names) + 1:]))
+    return True
+
+
 def merge(text):
     devices, others = Counter(), []
     for line in text.splitlines():
         found = device_key(line)
         if found is None:
-            if re.match(r"(?i)^[XM]", line):
-                raise MergeError(f"a device line that is no kit MOS: {line!r}")
+            if re.match(r"(?i)^[XM]", line) and not kit_other(line):
+                raise MergeError(f"a device line that is no kit device: {line!r}")
             others.append(line)
             continue
         key, count = found
@@ -53,7 +68,7 @@ def merge(text):
 
     lines = []
     for index, ((model, drain, gate, source, bulk, values), count) in enumerate(sorted(devices.items())):
-        if len({drain, gate, source, bulk}) == 1:
+        if len({drain, gate, source}) == 1:
             continue
         shown = " ".join(f"{key}={value}" for key, value in values)
         lines.append(f"X{index} {drain} {gate} {source} {bulk} {model} {shown} m={count:g}")

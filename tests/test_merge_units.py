@@ -58,3 +58,20 @@ def test_a_garbled_device_fails():
         merge_units.merge(netlist("X0 A B VDD VDD some_other_cell w=8u"))
     with pytest.raises(merge_units.MergeError):
         merge_units.merge("X0 A B VDD VDD " + UNIT + "\n")
+
+
+def test_other_kit_devices_pass_through_unchanged():
+    cap = "X7 DN VSS cap_cmim w=2.06u l=2.06u"
+    text = merge_units.merge(netlist(cap, f"X0 A B VDD VDD {UNIT}", f"X1 A B VDD VDD {UNIT}"))
+    assert cap in text.splitlines()
+    assert text.splitlines().index(cap) < text.splitlines().index(".ends cp_core")
+    assert len([line for line in device_lines(text) if "sg13_hv_pmos" in line]) == 1
+    with pytest.raises(merge_units.MergeError):
+        merge_units.merge(netlist("X7 DN VSS cap_cmim w=2.06u l=2.06u garbage"))
+
+
+def test_a_dummy_shorted_on_its_own_net_is_dropped_whatever_its_bulk():
+    dummy = "X5 TAIL TAIL TAIL VSS sg13_hv_nmos ad=3.5p as=68p l=1u pd=19u ps=0.86m w=18.75u"
+    text = merge_units.merge(netlist(dummy, f"X0 A B VDD VDD {UNIT}"))
+    assert not [line for line in device_lines(text) if "TAIL" in line]
+    assert len(device_lines(text)) == 1
