@@ -44,7 +44,9 @@ Rsmu SMU VCTRL 10
 * always converge at the slow corner; dn is read from 65 us after the change, four gate-line
 * time constants at the slow corner
 save i(vsmu) v(hi)
-tran 1u 100u 0 2u
+* the test-mode pins flip the level shifters at 25 us, which a 2 us step let stall at typ once the bias and
+* the OTA were drawn
+tran 1u 100u 0 200n
 meas tran iup avg i(vsmu) from=15u to=20u
 meas tran idn avg i(vsmu) from=90u to=100u
 let i_up = abs(iup)

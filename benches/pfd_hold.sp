@@ -39,11 +39,11 @@ Xpfd REF FB TM_UP TM_DN RANGE2 RANGE1 RANGE0 TRIM3 TRIM2 TRIM1 TRIM0
 + UP UPB DN DNB UPOFF UPOFFB DNOFF DNOFFB EN ENB RNG2 RNG1 RNG0 TRMB3 TRMB2 TRMB1 TRMB0
 + VDD VDDL 0 cp_pfd
 
-* next stage, the gate loads of the core's steering pairs and switches with their wires
-Cup UP 0 74f
-Cupb UPB 0 74f
-Cdn DN 0 49f
-Cdnb DNB 0 49f
+* next stage, the drawn core's gate loads (15 and 14 fF at typ) and the top cell's 25 fF wire estimate
+Cup UP 0 40f
+Cupb UPB 0 40f
+Cdn DN 0 39f
+Cdnb DNB 0 39f
 Cupoff UPOFF 0 30f
 Cupoffb UPOFFB 0 30f
 Cdnoff DNOFF 0 30f

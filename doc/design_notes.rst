@@ -325,3 +325,18 @@ Shorted dummies with a lump of junction area
 --------------------------------------------
 
 With the drawn cp_ota in the whole path, the OTA bench at typ and VCTRL = 2.4 V gave 3.56 mV of offset against 0.90 mV on the block bench. Its operating point had failed by every method, and ngspice's transient fallback had left the UP gate line 40 mV from its DC level. Magic gives the end dummies of the input rows, whose drain, gate and source all sit on the tail, the leftover junction area of the shared tail strip (0.86 mm of perimeter on one of them), and layout/merge_units.py kept them because their bulk sits on a rail. Such a dummy carries no current and LVS leaves it out. The merge now drops every device whose drain, gate and source share one net, and the whole-path operating point converges at all nine points of the OTA bench (offset 1.06 mV at worst).
+
+The equalising load on DN
+-------------------------
+
+cp_pfd carried 19.4 fF of MIM on DN and DNB so that both halves saw one load, sized when the UP steering pair loaded its lines with about 60 fF and the DN pair with 40 fF. On the drawn core, driven with UP and UPB (and DN and DNB) in opposite directions at typ and the charge over the swing divided by the swing, the UP lines carry 15.0 fF and the DN lines 14.2 fF, wiring included (15.0 and 12.6 fF at slow, 15.2 and 15.8 fF at fast). The 0.8 fF left is under the smallest MIM that the kit draws (2.1 fF), so the equalising capacitors were removed, and the PFD fixtures (the block bench, pfd_hold and the model's PFD fixture) now load UP and UPB with 40 fF and DN and DNB with 39 fF: the core's load and the top cell's 25 fF wire estimate. The load is not linear. Up to mid-swing a rising UP sees 17.2 fF and a rising DN 10.7 fF, which no fixed capacitor represents.
+
+A drawn detector that was not kept
+----------------------------------
+
+cp_pfd was drawn with its two halves as mirror images, equal wire from each driver to its pin (7.60 and 7.95 fF on UP and UPB) and the reset NAND's inputs at mirrored positions. On the drawn block the old output stage missed the 10 ps skew share at slow, so both outputs were taken from one node, the true one through an inverter and the complement through a transmission gate sized to its delay, with the predriver on the other shifter node kept as an equal load. Sized on the extracted block, it gave 2.25, 1.99 and 4.82 ps of skew at typ, slow and fast with the core's load and the top cell's wire estimate, and at most 8.78 ps at the sf and fs crossings, in a configuration that passed DRC, LVS and its rows. The drawn wiring on the reset loop had stretched the reset pulse to 1.6 ns, so the NAND stack was shortened from 0.9 to 0.2 um, and the boost devices were widened to 4 um because the narrow ones left the shifter node below VDD after a short pulse. In the whole path, the extracted detector moved the phase linearity at +50 ps to 11.4 % at fast and 6.4 % at typ (against 2.9 % before), and its schematic to 35.6 %, against the specification's 10 %. A met row may not be lost, so the drawn detector was not kept and cp_pfd stays a schematic (signoff/pending, cp_pfd-drawn). The skew of a stage tuned on the extracted block also depends on the line load by about 0.5 ps/fF, so it must be tuned again on the macro's own wiring.
+
+Whole-path operating points of the wider model comparison
+---------------------------------------------------------
+
+The model's comparison with the whole path first read its 36 operating points in one ngspice session, each pin change made by altering the pin sources. At the slow corner the first point after a change of range code failed its operating point, and ngspice's transient fallback left the gate lines off their level, so UP-only at RANGE 1 and 1.025 V read -16.8 uA. A second operating point after each change, and then an order in which one pin group changes at a time, did not help, and the session stalled. The pins now change by alterparam and reset, so that the first point of each setting starts from scratch as the range bench's do. Every point near VCTRL = 1.0 V still failed after a range change at slow, as the sweep bench's did near 0.89 V, so RANGE 1 and 7 are compared at 1.525, 1.775 and 1.975 V, and RANGE 4 over the whole range (0.73 % at worst at slow).

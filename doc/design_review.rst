@@ -157,3 +157,58 @@ The landed circuits, benches, records and a clean-clone sign-off run were read a
      - minor
      - The locked file now lists the longest runs first. The slow lock run's own length, about 20 minutes on one quiet thread and more beside seven other runs, still sets the length of a whole run.
      - a clean-clone .ci/run, its length in signoff/pending and the README
+
+Review of the built specification
+---------------------------------
+
+The built macro, its model, control logic, flow, records and datasheet were read again as a designer would, with the logic benches, two logic cases of the review's own, two trim runs from the reset state at tt and ss, and the model against the netcharge bench on two fixed-seed mismatch samples at the slow corner. Each finding below was repaired with the bench case beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-20
+     - The model picked its trim code at the corner's own temperature and supply, where the tester trims at 27 C and 3.3 V. On a mismatch sample at slow it took code 9 where the tester took 8 and predicted +0.6 fC of net charge where the netcharge bench gave -4.6 fC. The agreement row compared only at TRIM 8 and RANGE 4, on points that the ratio fit itself took (0.003 %).
+     - moderate
+     - The model bench fits the master currents and the ratio curves a second time at 27 C and 3.3 V with the corner's process and mismatch draw, picks the code there by the tester's rule, and predicts at the corner with that code. The whole-path comparison takes 36 operating points: UP at TRIM 0, 8 and 15 and DN, at VCTRL 0.6, 1.5 and 2.4 V and at 0.625, 1.525 and 2.375 V between the sweep's points, and both at RANGE 1 and 7 at 1.525, 1.775 and 1.975 V. A 20-cycle whole-path transient at zero phase error, with the same code, is compared with the model's signed net charge.
+     - model_agreement over the wider set; model_charge, a row of the project's own, within 2 fC at every corner; tests/test_model_bench.py
+   * - DR-21
+     - The in-band phase noise was given only as the bound with both sources held on.
+     - minor
+     - The model bench also prints the conduction fraction (pulse width times fref) and the phase noise with the noise power scaled by it, and the datasheet gives both.
+     - model bench figures conduction_fraction and pll_phase_noise_locked_dbc_hz
+   * - DR-22
+     - cp_ctrl's TRIM pins and the TRIM field of CONTROL were unknown while reset was held and the bus clock had not yet run.
+     - minor
+     - Until the bus domain leaves reset, both show fuse_trim itself.
+     - logic_reset: every output checked while reset is held, with REF running and no bus clock edge, and after the first and second bus clock edges (six unknowns before the fix, none after)
+   * - DR-23
+     - The transistor trim run started every die from a settled RANGE 4, TRIM 8 operating point, which the tester never sees, so the drift retry was never taken in CI.
+     - minor
+     - Each die starts from cp_ctrl's reset state (RANGE 0, TRIM 0 from blank fuses, normal mode). The first reading drifts past 0.05 % and is taken again 40 us later.
+     - trim rows, with the number of readings taken again printed as retries
+   * - DR-24
+     - The logic bench's replay of the trim procedure polled STATUS up to 200 times where the procedure allows 64, and kept REF running across every word.
+     - minor
+     - The replay takes the procedure's own poll limit from pump/trim.py, starts from a reset with blank fuses and REF stopped, starts REF for each write and stops it after each PINS read for the reading.
+     - logic_bench (trim replay case)
+   * - DR-25
+     - The README no longer opened with its results, and some texts had fallen behind the circuit: the steering switch widths, the datasheet's TRIM formula, the unnamed current of the range table, records made on older circuits, and the whole `make pfd` run at typ, which lost its operating point.
+     - minor
+     - The README opens with the IP, its diagram and a results table that doc/plots.py writes from a clean-clone run. The texts follow the circuit: TRIM gives (56 + TRIM) / 64 of nominal and the range table names the DN current. The records that the drawn macro changes are run again once the whole macro is drawn, and until then the README and the datasheet say which circuit made them.
+     - README and datasheet. ``make pfd`` was not run again on the present cp_pfd (signoff/pending, pfd-record)
+   * - DR-26
+     - cp_pfd's 19.4 fF on DN and DNB was sized for steering switches that loaded the lines with 60 and 40 fF, and the switches are now 20 and 10 um wide.
+     - minor
+     - The drawn core loads UP and UPB with 15.0 fF and DN and DNB with 14.2 fF at typ, a difference under the smallest MIM, so the equalising capacitors were removed and the PFD fixtures take the core's load and the top cell's 25 fF wire estimate (40 and 39 fF). A drawn detector with both outputs from one node met the skew share at the locked corners (at most 4.82 ps) but moved the whole path's phase linearity over its limit at fast, so it was not kept, and the skew stays open with the figures of the schematic.
+     - pfd_hold and the model's PFD fixture at every corner; signoff/pending (pfd-skew, cp_pfd-drawn); doc/design_notes.rst
+   * - DR-27
+     - `make` on a fresh clone failed, because the trim and lock runs simulate build/extracted/cp_core_units.spice, which only `make extract` or `make check` built.
+     - moderate
+     - `make trim` and `make lock` draw and extract every drawn block first, and the README says what `make` runs and how long it takes.
+     - `make` from a fresh clone with an empty HOME, its length in the README

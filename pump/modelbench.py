@@ -18,20 +18,29 @@ TRIM_FIT_CODES = (1, 7, 4)
 SWEEP = (0.6, 2.4, 0.05)
 PATH_POINTS = (0.6, 1.5, 2.4)
 # whole-path points the fits never took: between the sweep's points, at the ends of the trim, and at
-# range codes 1 and 7 inside the usable VCTRL range that every code keeps at the slow corner
+# range codes 1 and 7 above mid-range. at the slow corner every operating point near VCTRL = 1.0 V
+# failed after a change of range code, as the sweep's did near 0.89 V, so those codes stay above it
 BETWEEN_POINTS = (0.625, 1.525, 2.375)
-RANGE_POINTS = (1.025, 1.525, 1.975)
+RANGE_POINTS = (1.525, 1.775, 1.975)
+ALL_POINTS = tuple(sorted(PATH_POINTS + BETWEEN_POINTS))
+# one pin group changes from one point to the next, and VCTRL moves little, as in the range bench: the
+# operating point of a far jump failed at the slow corner and fell back to a transient one
 PATH_SET = tuple(
-    [("up", 4, code, vctrl) for code in (trim.MIDDLE, trim.LOWEST, trim.HIGHEST) for vctrl in PATH_POINTS + BETWEEN_POINTS]
-    + [("dn", 4, trim.MIDDLE, vctrl) for vctrl in PATH_POINTS + BETWEEN_POINTS]
-    + [(mode, range_code, trim.MIDDLE, vctrl) for mode in ("up", "dn") for range_code in (1, 7) for vctrl in RANGE_POINTS])
+    [("up", 4, trim.MIDDLE, vctrl) for vctrl in ALL_POINTS]
+    + [("up", 4, trim.HIGHEST, vctrl) for vctrl in ALL_POINTS[::-1]]
+    + [("up", 4, trim.LOWEST, vctrl) for vctrl in ALL_POINTS]
+    + [("up", 1, trim.MIDDLE, vctrl) for vctrl in RANGE_POINTS[::-1]]
+    + [("up", 7, trim.MIDDLE, vctrl) for vctrl in RANGE_POINTS]
+    + [("dn", 7, trim.MIDDLE, vctrl) for vctrl in RANGE_POINTS[::-1]]
+    + [("dn", 4, trim.MIDDLE, vctrl) for vctrl in ALL_POINTS]
+    + [("dn", 1, trim.MIDDLE, vctrl) for vctrl in RANGE_POINTS[::-1]])
 OTA_POINTS = (0.6, 1.5, 2.4)
 OTA_TEST = 5e-6
 LINEARITY_OFFSETS = (50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9)
 
-# the up shifter outputs of cp_pfd each drive 74 fF in its fixture, the dn outputs 49 fF, and a 10 to 90 %
+# the up shifter outputs of cp_pfd each drive 40 fF in its fixture, the dn outputs 39 fF, and a 10 to 90 %
 # edge of an RC is ln 9 time constants
-LINE_LOAD = 74e-15
+LINE_LOAD = 40e-15
 STEP_RAMP = 20e-12
 HOLD = 50e-12
 BIAS_PROBE = 10e6
@@ -498,13 +507,18 @@ def path_name(mode, range_code, code, vctrl):
 def path_readings(folder, points=PATH_SET):
     """Whole-path UP-only and DN-only currents at (mode, range, trim, vctrl) points, each an operating point."""
     lines = []
+    pins = None
     for mode, range_code, code, vctrl in points:
         up, dn = (1, 0) if mode == "up" else (0, 1)
-        lines += [f"alter etm_up gain={up}", f"alter etm_dn gain={dn}"]
-        lines += [f"alter erange{bit} gain={range_code >> bit & 1}" for bit in range(3)]
-        lines += [f"alter etrim{bit} gain={code >> bit & 1}" for bit in range(4)]
+        if (mode, range_code, code) != pins:
+            lines += [f"alterparam tm_up={up}", f"alterparam tm_dn={dn}"]
+            lines += [f"alterparam range{bit}={range_code >> bit & 1}" for bit in range(3)]
+            lines += [f"alterparam trim{bit}={code >> bit & 1}" for bit in range(4)]
+            lines.append("reset")
+            pins = (mode, range_code, code)
         name = path_name(mode, range_code, code, vctrl)
-        lines += [f"alter vsmu dc={vctrl}", "op",
+        lines.append(f"alter vsmu dc={vctrl}")
+        lines += ["op",
                   "let reading = i(vsmu)", "let node = v(vctrl)",
                   f'echo "path_{name} = $&reading"', f'echo "path_vctrl_{name} = $&node"']
     path = bench.write_deck(folder, "model_path", deck.compose(

@@ -6,11 +6,10 @@
 Xup REF reset ENB TM_UP up_drive up_driveb UP UPB VDD VDDL VSS cp_pfd_half
 Xdn FB reset ENB TM_DN dn_drive dn_driveb DN DNB VDD VDDL VSS cp_pfd_half
 
-* dn lines loaded to match up
-* the up steering pair loads its lines with about 60 fF and the dn pair with 40 fF. the
-* difference is added here, so both halves can be identical and their delays match
-Xcdn DN VSS cap_cmim w=3.6u l=3.6u $ 19.4 fF, the up to dn load difference
-Xcdnb DNB VSS cap_cmim w=3.6u l=3.6u $ as above
+* no equalising load on dn
+* the drawn core loads up and upb with 15.0 fF each and dn and dnb with 14.2 fF at typ (charge over
+* the swing, both lines of a pair switching; 15.0 and 12.6 fF at slow, 15.2 and 15.8 fF at fast).
+* the smallest mim the kit draws is 2.1 fF, more than the difference, so both halves see the core's own load
 
 * reset
 * the delay sits in the slow fall of the nand's long stack, and the inverter after it gives both

@@ -307,8 +307,8 @@ def test_path_readings_take_magnitudes_and_vctrl(tmp_path, canned_path):
     assert readings[("dn", 4, 8, 2.4)] == pytest.approx((2.396, 4.0e-4))
     assert len(readings) == 5
     text = (tmp_path / "model_path.sp").read_text()
-    assert text.count("\nop\n") == 5
-    assert "alter etrim0 gain=0" in text and "alter erange2 gain=1" in text and "alter erange0 gain=1" in text
+    assert text.splitlines().count("op") == 5
+    assert "alterparam trim0=0" in text and "alterparam range2=1" in text and "alterparam range0=1" in text
     assert "@" not in text.replace("@vsmu", "")
 
 
@@ -317,10 +317,11 @@ def test_path_readings_set_each_pin_of_the_point(tmp_path, canned_path):
     canned_path.append(path_output(points=(point,)))
     modelbench.path_readings(tmp_path, (point,))
     lines = (tmp_path / "model_path.sp").read_text().splitlines()
-    assert [line for line in lines if line.startswith("alter e")] == [
-        "alter etm_up gain=1", "alter etm_dn gain=0",
-        "alter erange0 gain=1", "alter erange1 gain=1", "alter erange2 gain=1",
-        "alter etrim0 gain=1", "alter etrim1 gain=0", "alter etrim2 gain=1", "alter etrim3 gain=0"]
+    assert lines.count("op") == 1
+    assert [line for line in lines if line.startswith("alterparam")] == [
+        "alterparam tm_up=1", "alterparam tm_dn=0",
+        "alterparam range0=1", "alterparam range1=1", "alterparam range2=1",
+        "alterparam trim0=1", "alterparam trim1=0", "alterparam trim2=1", "alterparam trim3=0"]
 
 
 @pytest.mark.parametrize("output, error", [
@@ -336,6 +337,15 @@ def test_path_readings_fail_on_missing_garbled_or_wrong_output(tmp_path, canned_
     canned_path.append(output)
     with pytest.raises(error):
         modelbench.path_readings(tmp_path, POINTS)
+
+
+def test_path_readings_start_afresh_only_after_a_pin_change(tmp_path, canned_path):
+    points = (("up", 4, 8, 0.6), ("up", 4, 8, 1.5), ("dn", 4, 8, 1.5), ("dn", 1, 8, 1.5), ("dn", 1, 8, 2.0))
+    canned_path.append(path_output(points=points))
+    modelbench.path_readings(tmp_path, points)
+    lines = (tmp_path / "model_path.sp").read_text().splitlines()
+    assert lines.count("op") == 5
+    assert lines.count("reset") == 3
 
 
 def test_predicted_current_takes_the_points_trim_and_range():
@@ -423,7 +433,7 @@ def test_deck_bodies_fill_every_placeholder():
 
 def test_drive_resistance_from_the_up_edges():
     pulses = modelbench.pulses_from(pfd_times())
-    assert pulses.drive == pytest.approx((190e-12 + 237e-12) / 2 / (2.1972 * 74e-15), rel=1e-4)
+    assert pulses.drive == pytest.approx((190e-12 + 237e-12) / 2 / (2.1972 * 40e-15), rel=1e-4)
 
 
 def switching_blocks():

@@ -58,10 +58,10 @@ Xpfd ref fb tm_up tm_dn range2 range1 range0 trim3 trim2 trim1 trim0
 + vdd vddl 0 cp_pfd
 
 * loads
-Cup up 0 74f $ up steering switch gate, 28 fF over the swing at w = 20 um, with wire and margin
-Cupb upb 0 74f
-Cdn dn 0 49f $ dn steering switch gate, 19 fF over the swing at w = 10 um, with wire and margin
-Cdnb dnb 0 49f
+Cup up 0 40f $ drawn core's gate load, 15.0 fF over the swing at typ, and the top cell's 25 fF wire estimate
+Cupb upb 0 40f
+Cdn dn 0 39f $ as above, 14.2 fF
+Cdnb dnb 0 39f
 Cupoff upoff 0 30f
 Cupoffb upoffb 0 30f
 Cdnoff dnoff 0 30f

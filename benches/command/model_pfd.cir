@@ -28,10 +28,10 @@ XPFD REF FB TM_UP TM_DN RANGE2 RANGE1 RANGE0 TRIM3 TRIM2 TRIM1 TRIM0
 + VDD VDDL 0 cp_pfd
 
 * loads, as the block bench of cp_pfd takes them
-CUP UP 0 74f
-CUPB UPB 0 74f
-CDN DN 0 49f
-CDNB DNB 0 49f
+CUP UP 0 40f
+CUPB UPB 0 40f
+CDN DN 0 39f
+CDNB DNB 0 39f
 CUPOFF UPOFF 0 30f
 CUPOFFB UPOFFB 0 30f
 CDNOFF DNOFF 0 30f

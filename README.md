@@ -18,17 +18,24 @@ luff-pump is a trimmed charge pump and loop filter hard macro for the 1.571 GHz 
                              └──────────────┘        └──────────────────┘
 ```
 
+## Results
+
+Every row of every sign-off configuration, with its limit, its worst figure and where that lies, from the clean-clone run named below. A netlist named "extracted" is the drawn block after Magic's extraction (capacitance only, parallel units merged back into one device each), and the whole-path rows of signoff/cplf.toml name the blocks that they simulated as extracted. cp_pfd, cp_gatefilter and cp_lf are still schematics, so signoff calls every whole-path row "met on the schematic", and the block row whose bench holds two of them stands in signoff/pending.
+
+<!-- generated results table: -->
+<!-- end of results table -->
+
+RUN_PARAGRAPH
+
 ## Sign-off
 
-`signoff` is the project's sign-off command and must be installed on the machine. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. signoff/cplf.toml judges the whole macro at typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs), with 20 fixed-seed mismatch samples at each process for the trim rows. Its transistor rows simulate the extracted cp_core (Magic, capacitance only, with its parallel units merged back into one device each) and the schematics of the other blocks. The model rows come from the Python model, fitted at each corner to block simulations of the same run, the logic rows from cp_ctrl in Icarus, and the flow rows from cp_ctrl routed in the kit's stock OpenROAD flow. signoff/cp_core.toml gives the drawn core its DRC, LVS and extraction verdicts.
+`signoff` is the project's sign-off command and must be installed on the machine. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. signoff/cplf.toml judges the whole macro at typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs), with 20 fixed-seed mismatch samples at each process for the trim rows. Its transistor rows simulate the extracted cp_bias, cp_core and cp_ota and the schematics of cp_pfd, cp_gatefilter and cp_lf, with the estimated wire loads between blocks that spice/cplf.spice holds. The model rows come from the Python model, fitted at each corner to block simulations of the same run, the logic rows from cp_ctrl in Icarus, and the flow rows from cp_ctrl routed in the kit's stock OpenROAD flow. signoff/cp_core.toml, cp_ota.toml and cp_bias.toml give each drawn block its DRC, LVS and extraction verdicts and one row on the block alone.
 
-The last clean-clone run of `.ci/run` (commit 2a36257, with ../shared read-only beside the clone and an empty HOME, on an otherwise idle machine) ended with SIGNOFF PASS for signoff/cplf.toml (23 of 23 rows, 3 of 3 planted faults caught) and for signoff/cp_core.toml (DRC, LVS, extraction, its row and its planted fault). It took 26.0 minutes (1559 s) on 8 threads, 23.9 of them in the rows of signoff/cplf.toml, so a machine twice as slow would need about 52 minutes. The run of e668c70, the same circuit, gave the same verdicts in 43.6 minutes beside record runs, and the idle run of 285d205, whose DN steering switches were still 5 um wide, took 23.4 minutes. Every figure of the 2a36257 run is in the electrical table of the datasheet (doc/datasheet.md), which doc/plots.py writes from the run's output, with the netlist each row simulated. signoff's own table calls those rows "schematic", although the netlists it simulated hold the extracted cp_core.
-
-Each lock run ends once every REF to FB offset has stayed within 50 ps, half the row's tolerance, for 1.5 us, and its settle time is read up to that end. A switch holds VCTRL at its start value through the operating point, which is found by gmin stepping without a first direct iteration, because at the slow corner the usual operating point failed and its transient fallback left the pump's gate lines far from their level. A run that stalls in ngspice ("timestep too small") is run again with a tighter reltol and then with first-order integration, which the bench does by itself and says in its output. The capture row reads the charge with the tester holding VCTRL at 1.5 V, because a pulse of most of a period drops up to 2 V across the filter resistor. The powerup rows judge the 3.5 us after the RANGE step, while the gate lines are still charging, and the longer window is recorded below.
+Each lock run ends once every REF to FB offset has stayed within 50 ps, half the row's tolerance, for 1.5 us, and its settle time is read up to that end. A switch holds VCTRL at its start value through the operating point, which is found by gmin stepping without a first direct iteration, because at the slow corner the usual operating point failed and its transient fallback left the pump's gate lines far from their level. A run that stalls in ngspice ("timestep too small") is run again with a tighter reltol and then with first-order integration, which the bench does by itself and says in its output. The capture row reads the charge with the tester holding VCTRL at 1.5 V, because a pulse of most of a period drops up to 2 V across the filter resistor. The powerup rows judge the 3.5 us after the RANGE step, while the gate lines are still charging, and the longer window is recorded below. Each trim die starts from cp_ctrl's reset state (RANGE 0, TRIM 0 from blank fuses, normal mode), so its first reading drifts past the 0.05 % limit and is taken again 40 us later, which the trim bench prints as retries.
 
 ## Model
 
-pump/model.py predicts the pump from parameters that the `model` bench fits, at each corner of a sign-off run, to block simulations: cp_bias alone for the master currents by range code, cp_core with its gate filters alone for the output-to-master ratio against VCTRL, cp_ota alone for offset and Gm, a short transient of cp_pfd alone for pulse width, overlap and skew, cp_core switched by bench pulses for injection and feedthrough, an .ac of cp_lf for the filter impedance and a .noise run for the white and flicker parts of each source and gate line. It then compares its UP and DN currents with a whole-path run on transistors (UP-only and DN-only at VCTRL 0.6, 1.5 and 2.4 V) that the fit never saw. The figures below come from the model in the sign-off run named above.
+pump/model.py predicts the pump from parameters that the `model` bench fits, at each corner of a sign-off run, to block simulations: cp_bias alone for the master currents by range code, cp_core with its gate filters alone for the output-to-master ratio against VCTRL, cp_ota alone for offset and Gm, a short transient of cp_pfd alone for pulse width, overlap and skew, cp_core switched by bench pulses for injection and feedthrough, an .ac of cp_lf for the filter impedance and a .noise run for the white and flicker parts of each source and gate line. The model picks its trim code as the tester does, from the same fits made at 27 C and 3.3 V with the corner's process, and predicts at the corner with that code. It is then compared with the transistors in two ways that the fit never saw: its UP and DN currents against whole-path operating points (UP-only and DN-only at VCTRL 0.6, 1.5 and 2.4 V and between the sweep's points at RANGE 4, UP at TRIM 0, 8 and 15, and both at RANGE 1 and 7 from 1.525 to 1.975 V, 36 points), and its signed net charge per cycle against a 20-cycle whole-path transient at zero phase error with the same code (row model_charge, within 2 fC). The figures below come from the model in the sign-off run named above.
 
 | Figure (model) | typ | slow | fast |
 |---|---|---|---|
@@ -40,7 +47,7 @@ pump/model.py predicts the pump from parameters that the `model` bench fits, at 
 | output current noise at 100 kHz | 23.1 pA/rtHz | 21.5 pA/rtHz | 23.9 pA/rtHz |
 | pump's in-band phase noise at the PLL output | -92.2 dBc/Hz | -92.8 dBc/Hz | -91.9 dBc/Hz |
 
-The spur is the net charge as an impulse train into the filter impedance at fref, through Kvco = 50 MHz/V: 20 log10(Kvco Q |Z(fref)|). The in-band phase noise is the current noise times 2 pi N / Icp, with both sources held on as in the .noise estimate, so it is an upper bound for a pump that conducts for under a nanosecond a cycle. The model's net charge lies within 1.1 fC of the netcharge bench's figure at every corner (-2.26, -1.07 and -3.05 fC signed in the same run), with the same sign. Its charge against phase offset holds only the share that the lagging steering node takes back, which gives about 1 % where the linearity bench, which also sees the finite edges, gives 3 %. The planted fault model_trim_lines_swapped (the core instance of the top cell takes TRMB2 and TRMB3 in the wrong order) moves the whole-path UP current by 6.25 % at TRIM 8, which the block fit does not see, and fails model_agreement.
+The spur is the net charge as an impulse train into the filter impedance at fref, through Kvco = 50 MHz/V: 20 log10(Kvco Q |Z(fref)|). The in-band phase noise is the current noise times 2 pi N / Icp. With both sources held on, as in the .noise estimate, it is an upper bound. In lock each source conducts only for the reset pulse, so the locked figure scales the noise power by the conduction fraction (the pulse width from the PFD fit times fref). That scaling holds for the white parts, and the gate-line parts, which lie far below fref, scale by its square, so the locked figure is an upper estimate too. Its charge against phase offset holds only the share that the lagging steering node takes back, which gives about 1 % where the linearity bench, which also sees the finite edges, gives 3 %. The planted fault model_trim_lines_swapped (the core instance of the top cell takes TRMB2 and TRMB3 in the wrong order) moves the whole-path UP current by 6.25 % at TRIM 8, which the block fit does not see, and fails model_agreement.
 
 ## Control logic
 
@@ -62,19 +69,35 @@ Over 20 fixed-seed mismatch samples, each trimmed first, the net charge per cycl
 
 ## Layout
 
+Four blocks are drawn, each by a short klayout.db script of its own in layout/ from the kit's PCells with explicit wires, and each has a configuration of kind analog that gives its DRC, LVS and extraction verdicts and a row on the block alone. The whole-path rows simulate their extraction (capacitance only) with the parallel units merged back into one device each, and dummies shorted on one net left out, as LVS leaves them. cp_pfd, cp_gatefilter and cp_lf are still schematics.
+
+| Block | Drawn as | Area | Row on the block alone |
+|---|---|---|---|
+| cp_core | PMOS and NMOS common-centroid arrays | 88.1 by 106.7 um | UP against DN current over VCTRL 0.6 to 2.4 V |
+| cp_bias | the reference diode and the coded legs of sets a, b and c in one common-centroid array | 160 by 81 um | master currents at RANGE 1, 4 and 7 against 12.5 uA a code |
+| cp_ota | common-centroid and interdigitated rows with dummies | 91.0 by 161.3 um | phase margin in unity gain, loaded by the core as placed |
+
 ![cp_core layout](doc/cp_core_layout.png)
 
-cp_core is drawn by layout/cp_core.py from the kit's PCells: the UP master, the fixed part and the four trim legs in one PMOS common-centroid array of 4 rows by 20 units (8 units of master, 56 fixed, legs of 1, 2, 4 and 8), the DN master and sink in one NMOS array of 4 rows by 18 units, a full-height dummy at each end of every array, the cascodes beside the arrays and the steering pairs next to OUT and VX. Each steering switch is two fingers on either side of the shared VX strip, 10 um wide in the UP pair and 5 um in the DN pair. The gate-line filters and the VX capacitor are in cp_gatefilter, which stays a schematic. In the clean-clone run the core had no DRC violation in the kit's KLayout deck, matched its schematic in LVS (24 devices and 22 ports), and covers 9403 um2 (88.1 by 106.7 um). Its extracted wiring adds 41 fF to SU and 20 fF to SD, and the whole SU node is 130 fF at typical, against the 0.3 pF steering-node budget. The planted layout fault (the 1-unit trim leg's drain on the fixed part) is caught by LVS.
+cp_core (layout/cp_core.py) holds the UP master, the fixed part and the four trim legs in one PMOS common-centroid array of 4 rows by 20 units (8 units of master, 56 fixed, legs of 1, 2, 4 and 8), the DN master and sink in one NMOS array of 4 rows by 18 units, a full-height dummy at each end of every array, the cascodes beside the arrays and the steering pairs next to OUT and VX. Each steering switch is two fingers on either side of the shared VX strip, 20 um wide in the UP pair and 10 um in the DN pair. Its extracted wiring adds 41 fF to SU and 20 fF to SD, and the whole SU node is 130 fF at typical, against the 0.3 pF steering-node budget. The planted layout fault layout_trim_unit_on_fixed (the 1-unit trim leg's drain on the fixed part) is caught by LVS.
+
+![cp_bias layout](doc/cp_bias_layout.png)
+
+cp_bias (layout/cp_bias.py) places the reference diode (8 units) and the legs a and b of the UP and DN master feeds (2, 4 and 8 units each) and c of the cascode bias (1, 2 and 4) in one NMOS array of 4 rows by 11 units of 4/2 um, mirrored about both axes, so that every leg of set a has its leg of set b in the mirror position and both feeds keep the reference's centroid at every range code. The PMOS turn of the DN master (Xpd and Xpo) is interleaved between dummies. The planted layout fault layout_bias_a1_on_b1 (one unit of leg a1 on the drain track of b1) is caught by LVS.
+
+![cp_ota layout](doc/cp_ota_layout.png)
+
+cp_ota (layout/cp_ota.py) draws each input pair as one row sharing its tail strip, 20 + 20 fingers for the PMOS pair and 16 + 16 for the NMOS pair, ordered so that both devices of a pair have equal first and second moments, with the INP and INN risers on opposite sides at equal length (43.6 and 44.8 um). The mirror, the folding sources, the feeds and the cascodes stand in rows of their own in the same anti-symmetric order, with a dummy at each end of every row.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | trims the typical die and runs the whole-path lock at the typical corner, and prints their figures |
-| `make layout` | draws cp_core into build/gds/cp_core.gds (layout/cp_core.py, KLayout and the kit's PCells) |
-| `make extract` | extracts the drawn core with `signoff extract` and merges its parallel units (layout/merge_units.py) into the netlist that the whole-path rows simulate |
-| `make plot` | redraws doc/cp_core_layout.png from the GDS (layout/plot.py) |
-| `make check` | the pytest cases, the layout and its extraction, then `signoff run` on signoff/cplf.toml and on signoff/cp_core.toml, as CI runs it |
+| `make` | draws and extracts every drawn block, trims 20 fixed-seed mismatch samples at typ, then runs the whole-path lock at typ, and prints their figures (MAKE_TIME) |
+| `make layout` | draws every block that has a script layout/cp_*.py into build/gds (KLayout and the kit's PCells) |
+| `make extract` | extracts each drawn block with `signoff extract` and merges its parallel units (layout/merge_units.py) into build/extracted/BLOCK_units.spice, the netlists that the whole-path rows simulate |
+| `make plot` | redraws doc/BLOCK_layout.png of every drawn block from its GDS (layout/plot.py) |
+| `make check` | the pytest cases, the layouts and their extraction, then `signoff run` on every configuration in signoff/, the drawn blocks first, as CI runs it |
 | `make trimcodes` | records the UP current at all 16 trim codes (doc/records/trim_codes.txt) |
 | `make rangecodes` | records IUP and IDN at RANGE 1, 4 and 7 at typ, slow and fast (doc/records/range_codes.txt) |
 | `make rangespan` | records the usable VCTRL range at RANGE 1 to 7 at the slow corner (doc/records/range_span_slow.txt) |
@@ -82,7 +105,7 @@ cp_core is drawn by layout/cp_core.py from the kit's PCells: the UP master, the 
 | `make logic` | runs the cp_ctrl testbench and reset test in Icarus (pump/logicbench.py) into build/logic |
 | `make flow` | takes cp_ctrl through the OpenROAD flow into build/flow and prints its violations, slack and area (flow/run.py) |
 | `make flow-plot` | redraws doc/cp_ctrl_layout.png from the routed GDS (flow/plot.py) |
-| `make plots RUN=build/signoff/cplf LABEL="..."` | redraws the datasheet's plots in doc/plots/ and its generated tables from a sign-off run and the records (doc/plots.py) |
+| `make plots RUN=build/signoff/cplf LABEL="..."` | redraws the datasheet's plots in doc/plots/, its generated tables and the README's results table from a sign-off run, the block configurations' runs beside it and the records (doc/plots.py) |
 | `make crossings` | runs each block's shortest bench, the sweep and the net charge at the crossings of the specification's ranges that no locked corner holds (doc/records/crossings.txt) |
 | `make pfd` | runs the cp_pfd block bench at typ, slow and fast, over ten mismatch samples at typ, and its zero-offset part at the crossings (doc/records/pfd_corners.txt) |
 | `make acquisition` | runs the lock bench from VCTRL 0.6 V and 2.4 V with the first FB edge 0.75 of a period late, at typ and slow (doc/records/acquisition.txt) |
@@ -102,10 +125,10 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | tb/ | the Icarus testbench of cp_ctrl and its reset test |
 | flow/ | the OpenROAD flow configuration, constraints and script of cp_ctrl, and its layout plot |
 | spice/ | one subcircuit a block (cp_pfd, cp_bias, cp_core, cp_gatefilter, cp_ota, cp_lf) and the top cplf, which only wires them and holds the estimated wire loads between them |
-| layout/ | the klayout.db script that draws cp_core, its plot, and the merge of the extracted units |
+| layout/ | one klayout.db script a drawn block (cp_core, cp_bias, cp_ota), their shared drawing primitives (layout/draw.py), the plot script and the merge of the extracted units |
 | benches/ | plain ngspice decks (linearity, ota, noise, supply, range, powerup, pfd_hold, and core for the drawn core alone), the bench model of the VCO, and benches/command/, the bodies of the command benches and of the model's block fixtures |
 | benches/blocks/ | block benches used while designing the OTA and the PFD |
 | pump/ | the trim procedure, the runner of the logic benches, the ngspice driver, the deck builder, the measurements, the command benches (`python3 -m pump.bench NAME`), the model of the pump (pump/model.py) and its bench (`python3 -m pump.modelbench`), and the record targets (pump/records.py) |
-| signoff/ | the sign-off configurations (cplf.toml for the whole macro, cp_core.toml for the drawn core), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (cplf.toml for the whole macro, one for each drawn block), the locked limits and the pending list |
 | tests/ | pytest cases, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots and their generator (doc/plots.py), the design review, the design notes, recorded runs (doc/records) and the layout plots |
