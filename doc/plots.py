@@ -34,8 +34,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 READING = re.compile(rf"^reading (up|dn) at trim (\d+): ({NUMBER}) uA\b", re.MULTILINE)
 SMALL_LINE = re.compile(rf"^offset (\S+): charge ({NUMBER}) fC, error ({NUMBER}) %", re.MULTILINE)
 CAPTURE_LINE = re.compile(rf"^offset (\S+): charge ({NUMBER}) pC, error ({NUMBER}) %", re.MULTILINE)
-MODEL_FIGURES = ("spur_dbc", "pll_phase_noise_dbc_hz", "signed_net_charge_fc", "noise_100k_pa",
-                 "current_error_pct")
+MODEL_FIGURES = ("spur_dbc", "pll_phase_noise_dbc_hz", "pll_phase_noise_locked_dbc_hz", "conduction_fraction",
+                 "signed_net_charge_fc", "transient_charge_fc", "noise_100k_pa", "current_error_pct")
 SAMPLE_FOLDER = re.compile(r"^(typ|slow|fast)_.*_sample_(\d+)$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted\b", re.MULTILINE)
 
@@ -652,12 +652,15 @@ def span_table(records):
 
 
 def model_table(run_data):
-    lines = ["| Corner | Reference spur | In-band phase noise at the PLL output | Net charge per cycle | "
-             "Output noise at 100 kHz |", "|---|---|---|---|---|"]
+    lines = ["| Corner | Reference spur | In-band phase noise, both sources on | In lock, conduction fraction | "
+             "Net charge per cycle | Whole-path transient | Output noise at 100 kHz |",
+             "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         model = run_data["model"][corner]
         lines.append(f"| {corner} | {model['spur_dbc']:.1f} dBc | {model['pll_phase_noise_dbc_hz']:.1f} dBc/Hz "
-                     f"| {model['signed_net_charge_fc']:.2f} fC | {model['noise_100k_pa']:.1f} pA/rtHz |")
+                     f"| {model['pll_phase_noise_locked_dbc_hz']:.1f} dBc/Hz, {model['conduction_fraction']:.4f} "
+                     f"| {model['signed_net_charge_fc']:.2f} fC | {model['transient_charge_fc']:.2f} fC "
+                     f"| {model['noise_100k_pa']:.1f} pA/rtHz |")
     return "\n".join(lines) + "\n"
 
 

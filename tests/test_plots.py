@@ -288,4 +288,5 @@ def test_datasheet_tables_of_a_known_run(tmp_path, monkeypatch):
     run_data = plots.read_run(run_folder(tmp_path))
     assert "| typ | 2 | " in plots.mismatch_table(run_data)
     assert plots.span_table(plots.read_records()).splitlines()[-1] == "| 7 | 700 uA | 0.59 to 2.06 V |"
-    assert plots.model_table(run_data).splitlines()[-1] == "| fast | -95.1 dBc | -92.2 dBc/Hz | -1.81 fC | 23.1 pA/rtHz |"
+    assert plots.model_table(run_data).splitlines()[-1] == ("| fast | -95.1 dBc | -92.2 dBc/Hz | -111.5 dBc/Hz, 0.0117 | -1.81 fC "
+                                                            "| -2.26 fC | 23.1 pA/rtHz |")

@@ -51,7 +51,7 @@ The spur is the net charge as an impulse train into the filter impedance at fref
 
 ## Control logic
 
-cp_ctrl (rtl/cp_ctrl.sv) carries each CONTROL word from the bus clock domain into the REF domain through a two-flop toggle synchroniser, holds it until an acknowledge toggle has come back through a second synchroniser, and stalls further writes until then. The self-checking testbench tb/cp_ctrl_tb.sv runs it in Icarus against a reference model of the register and its timing: every field, bursts of writes 20 ns, one REF period and two REF periods apart at eight bus-to-REF clock ratios, writes with REF stopped, reset in the middle of a write, and the trim procedure's own write sequence, which `python3 -m pump.logicbench` takes from pump/trim.py. tb/cp_ctrl_reset_tb.sv counts unknown outputs after reset. In the clean-clone run the testbench made 106568 checks with no failure, and the reset test found no unknown output in 189 checks. The planted fault ack_before_second_flop (the REF domain takes the request from the first synchroniser flop) gives 26872 failures.
+cp_ctrl (rtl/cp_ctrl.sv) carries each CONTROL word from the bus clock domain into the REF domain through a two-flop toggle synchroniser, holds it until an acknowledge toggle has come back through a second synchroniser, and stalls further writes until then. The self-checking testbench tb/cp_ctrl_tb.sv runs it in Icarus against a reference model of the register and its timing: every field, bursts of writes 20 ns, one REF period and two REF periods apart at eight bus-to-REF clock ratios, writes with REF stopped, reset in the middle of a write, and the trim procedure's own write sequence, which `python3 -m pump.logicbench` takes from pump/trim.py. The replay of the trim procedure starts from a reset with blank fuses and REF stopped, starts REF for each write, polls STATUS within the procedure's own limit of 64 reads and stops REF after each PINS read. tb/cp_ctrl_reset_tb.sv counts unknown outputs while reset is held (with REF running and no bus clock edge yet, and after the first bus clock edges) and after its release. Until the bus domain leaves reset, the TRIM pins and the TRIM field of CONTROL show the fuse inputs themselves. LOGIC_FIGURES The planted fault ack_before_second_flop (the REF domain takes the request from the first synchroniser flop) gives 26872 failures.
 
 flow/run.py takes cp_ctrl through the kit's stock OpenROAD flow on one core, at 100 MHz on the bus clock and 16.368 MHz on REF, repairs it at the slow and fast corners of the standard cells, and times the routed block at each corner with a 5 % derate. In the clean-clone run of 285d205 it took about 2 minutes (4 minutes in the run of e668c70, beside the record runs), routed with no violation, and gave 0.710 ns of worst setup slack and 0.137 ns of worst hold slack (the setup path is the combinational register read, the hold path inside the REF domain at the fast corner), on a die of 14826 um2 with 206 cells, 33 of them flip-flops.
 
@@ -59,9 +59,9 @@ flow/run.py takes cp_ctrl through the kit's stock OpenROAD flow on one core, at 
 
 ## Records
 
-The record targets run on the schematic of every block. `make crossings` (doc/records/crossings.txt) runs each block's shortest bench, the trim, the sweep, the start-up and the net charge at the eight crossings of the specification's ranges that no locked corner holds. No run failed: the trim residual is at most 0.18 %, the mismatch over VCTRL at most 0.60 % (fs, 105 C, 3.0 V, at 2.4 V), the start-up at most 48.7 us, the noise at most 23.8 pA/rtHz and the net charge at most 9.31 fC (ff with res and cap wcs). Before the steering switches were widened (UP from 10 to 20 um, DN from 5 to 10 um), the sweep gave 3.44 % at fs, 105 C, 3.0 V and VCTRL = 2.4 V, over the specification's 3 %, and the OTA offset reached +2.04 mV at sf, 105 C, 3.0 V and 0.6 V (doc/design_notes.rst). The OTA record (`make ota-crossings`, doc/records/ota_crossings.txt) now gives an offset of at most 0.98 mV at the locked corners and 1.69 mV at the crossings (fs, 105 C, 3.0 V, at 2.4 V), within the 2 mV of the OTA budget.
+The record targets run on the schematic of every block, and every record below was made before cp_bias and cp_ota were drawn and before the equalising load on DN was removed from cp_pfd; they are run again, in one pass, once the whole macro is drawn. `make crossings` (doc/records/crossings.txt) runs each block's shortest bench, the trim, the sweep, the start-up and the net charge at the eight crossings of the specification's ranges that no locked corner holds. No run failed: the trim residual is at most 0.18 %, the mismatch over VCTRL at most 0.60 % (fs, 105 C, 3.0 V, at 2.4 V), the start-up at most 48.7 us, the noise at most 23.8 pA/rtHz and the net charge at most 9.31 fC (ff with res and cap wcs). Before the steering switches were widened (UP from 10 to 20 um, DN from 5 to 10 um), the sweep gave 3.44 % at fs, 105 C, 3.0 V and VCTRL = 2.4 V, over the specification's 3 %, and the OTA offset reached +2.04 mV at sf, 105 C, 3.0 V and 0.6 V (doc/design_notes.rst). The OTA record (`make ota-crossings`, doc/records/ota_crossings.txt) now gives an offset of at most 0.98 mV at the locked corners and 1.69 mV at the crossings (fs, 105 C, 3.0 V, at 2.4 V), within the 2 mV of the OTA budget.
 
-`make pfd` (doc/records/pfd_corners.txt) runs the PFD block bench loaded as the core now loads it. At slow and fast it gives 0.70 and 0.34 ns of full-current overlap, no truth-table error and 244 and 677 mV of static margin, and the REF to UP delay exceeds the FB to DN delay by 3.2 and 6.5 ps. Its whole run at typ lost its operating point (ngspice's transient fallback stopped at its first time point) and is recorded as failed; the zero-offset part at typ, in the mismatch samples, ran. The UP/UPB skew reaches 17.5 ps and the DN/DNB skew 14.8 ps at sf, 105 C, against the 10 ps skew share of the net-charge budget (signoff/pending). Over ten mismatch samples at typ the UP minus DN width has a sigma of 4.84 ps and a mean of +8.8 ps, part of which follows the order in which the two halves are instantiated (doc/design_notes.rst).
+`make pfd` (doc/records/pfd_corners.txt) runs the PFD block bench, now loaded as the drawn core and the top cell's wire estimate load it (40 fF on UP and UPB, 39 fF on DN and DNB). The record was made with the earlier loads of 74 and 49 fF and the equalising load on DN, and was not run again (signoff/pending). At slow and fast it gives 0.70 and 0.34 ns of full-current overlap, no truth-table error and 244 and 677 mV of static margin, and the REF to UP delay exceeds the FB to DN delay by 3.2 and 6.5 ps. Its whole run at typ lost its operating point (ngspice's transient fallback stopped at its first time point) and is recorded as failed; the zero-offset part at typ, in the mismatch samples, ran. The UP/UPB skew reaches 17.5 ps and the DN/DNB skew 14.8 ps at sf, 105 C, against the 10 ps skew share of the net-charge budget (signoff/pending). Over ten mismatch samples at typ the UP minus DN width has a sigma of 4.84 ps and a mean of +8.8 ps, part of which follows the order in which the two halves are instantiated (doc/design_notes.rst).
 
 `make currents` (doc/records/pump_currents.txt) holds the trimmed UP and DN currents at RANGE 4 within 0.32 % of their value at 1.5 V from 0.6 to 2.4 V at typ, slow and fast. `make rangespan` (doc/records/range_span_slow.txt) gives the usable range at the slow corner at every code, from 0.35 to 2.70 V at RANGE 1 to 0.48 to 2.38 V at RANGE 7. The range code sets the pump current within 1 % of 100 uA a code at every corner (doc/records/range_codes.txt). The trim step is 6.24 uA, 1.56 % of the nominal current, with a DNL under 0.001 LSB, and code 8 gives the DN current within 0.15 % (doc/records/trim_codes.txt, typ). These two were made on an earlier PFD, OTA and steering switch, whose single-source test modes carry the pump current through the same sources and cascodes, and were not run again.
 

@@ -183,7 +183,7 @@ The lock bench starts the filter and VX at 1.40 V with the VCO bench model (50 M
 
 ## Model
 
-pump/model.py predicts the pump from block simulations of the same corner. The reference spur is the net charge as an impulse train into the filter impedance at fref through Kvco = 50 MHz/V, and the in-band phase noise is the current noise times 2 pi N / Icp with both sources held on, an upper bound for a pump that conducts for under a nanosecond a cycle. The specification's stretch goal for the spur is -60 dBc.
+pump/model.py predicts the pump from block simulations of the same corner, with the trim code that the tester's rule picks from the same fits at 27 C and 3.3 V. The reference spur is the net charge as an impulse train into the filter impedance at fref through Kvco = 50 MHz/V. The in-band phase noise is the current noise times 2 pi N / Icp, given twice: with both sources held on, as the .noise estimate takes them, which is an upper bound, and in lock, with the noise power scaled by the conduction fraction of the pulses (the pulse width from the PFD fit times fref). The scaling holds for the white parts of the noise, and the gate-line parts, which lie far below fref, scale by the square of the fraction, so the locked figure is an upper estimate as well. The model's net charge is held within 2 fC of a 20-cycle whole-path transient with the same code (row model_charge). The specification's stretch goal for the spur is -60 dBc.
 
 <!-- generated model table: python3 doc/plots.py /tmp/run2a3 --label 'clean-clone run of 2a36257'; edit the script, not the table -->
 
@@ -199,6 +199,10 @@ From the clean-clone run of 2a36257:
 
 ## Area
 
-The drawn cp_core covers 9403 um2 (88.1 by 106.7 um) and is clean in the kit's KLayout DRC and LVS. The routed cp_ctrl block is 14826 um2 (about 122 by 122 um, 206 cells), both from the clean-clone run named in the electrical table. The other blocks are schematics. Their largest devices are the loop filter's MIM capacitors, 750 pF at 1.5 fF/um2, or about 0.50 mm2, which set the size of the macro.
+The drawn cp_core covers 9403 um2 (88.1 by 106.7 um), cp_bias 12958 um2 (160 by 81 um) and cp_ota 14682 um2 (91.0 by 161.3 um), each clean in the kit's KLayout DRC and matched to its schematic in LVS. The routed cp_ctrl block is 14826 um2 (about 122 by 122 um, 206 cells). cp_pfd, cp_gatefilter and cp_lf are schematics. Their largest devices are the loop filter's MIM capacitors, 750 pF at 1.5 fF/um2, or about 0.50 mm2, which set the size of the macro.
 
 ![cp_core layout](cp_core_layout.png)
+
+![cp_bias layout](cp_bias_layout.png)
+
+![cp_ota layout](cp_ota_layout.png)
