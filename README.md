@@ -22,10 +22,44 @@ luff-pump is a trimmed charge pump and loop filter hard macro for the 1.571 GHz 
 
 Every row of every sign-off configuration, with its limit, its worst figure and where that lies, from the clean-clone run named below. A netlist named "extracted" is the drawn block after Magic's extraction (capacitance only, parallel units merged back into one device each), and the whole-path rows of signoff/cplf.toml name the blocks that they simulated as extracted. cp_pfd, cp_gatefilter and cp_lf are still schematics, so signoff calls every whole-path row "met on the schematic", and the block row whose bench holds two of them stands in signoff/pending.
 
-<!-- generated results table: -->
+<!-- generated results table: python3 doc/plots.py /tmp/ci2/main/build/signoff/cplf --label 'clean-clone run of c03fefb'; edit the script, not the table -->
+
+From the clean-clone run of c03fefb:
+
+| Row | Limit | Worst | At | Netlist |
+|---|---|---|---|---|
+| lock | at most 15 us | 12.05 | slow | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| lock_typ | at most 15 us | 9.724 | typ | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| phase_linearity | at most 10 % | 5.974 | slow | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| net_charge | at most 30 fC | 3.377 | fast | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| flow_routing | at most 0 | 0 | typ | routed cp_ctrl |
+| flow_setup | at least 0 ns | 0.4306 | typ | routed cp_ctrl |
+| flow_hold | at least 0 ns | 0.1294 | typ | routed cp_ctrl |
+| model_agreement | at most 3 % | 0.7348 | slow | model |
+| ref_spur | at most -60 dBc (stretch) | -89.78 | fast | model |
+| startup | at most 100 us | 48.07 | slow | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| trim_mismatch | at most 1 % | 0.7654 | typ temp=27 vdd=3.3 vddl=1.2 sample 19 | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| range_mismatch | at most 3 % | 0.3835 | fast | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| ota_phase_margin | at least 55 deg | 71.3 | typ vctrl=2.4 | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| noise_100k | at most 50 pA/rtHz | 23.78 | fast | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| supply_vdd | at most 1.4 mA | 0.9995 | typ | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| supply_vddl | at most 50 uA | 4.277 | typ | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| logic_bench | at most 0 | 0 | typ | RTL in Icarus |
+| logic_reset | at most 0 | 0 | typ | RTL in Icarus |
+| model_charge | at most 2 fC | 0.4054 | typ | model |
+| ota_offset | at most 2 mV | 1.058 | fast vctrl=2.4 | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| range_current | at most 3 % | 0.85 | fast | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| pfd_hold | at most 0 | 0 | typ | schematic of every block |
+| powerup_settle | at most 100 us | 0.1592 | slow | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| powerup_leakage | at most 1 uA | 0.1905 | fast | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| capture | at most 10 % | 5.1 | fast | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| bias_master_current | at most 3 % | 0.1912 | fast | extracted |
+| core_range_mismatch | at most 3 % | 0.3848 | fast | extracted |
+| ota_block_phase_margin | at least 55 deg | 71.32 | typ vctrl=2.4 | extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+
 <!-- end of results table -->
 
-RUN_PARAGRAPH
+The table comes from the clean-clone `.ci/run` of c03fefb, with ../shared read-only beside the clone and an empty HOME, on 8 cores with no other work running. It ended in SIGNOFF PASS for signoff/cp_bias.toml and cp_core.toml and SIGNOFF OPEN for cp_ota.toml, whose row stands in signoff/pending. In signoff/cplf.toml all 24 rows passed and two of the three planted faults were caught, but dn_feed_leg_size gave no value, because it patched only the schematic of cp_bias, which is now drawn. That fault now patches the layout and the schematic alike and rebuilds the extraction. On a patched copy the range bench at typ gave 49.8 % against the 3 % limit, so the fault is caught. The whole sign-off was not run again after that change. The run took 27.9 minutes of wall time and 173 CPU-minutes (10325 s user and 74 s system, from /usr/bin/time). That is over the 150 CPU-minutes planned (signoff/pending, ci-cpu), and a 2-core machine would need about 87 minutes, inside CI's two hours.
 
 ## Sign-off
 
@@ -35,25 +69,16 @@ Each lock run ends once every REF to FB offset has stayed within 50 ps, half the
 
 ## Model
 
-pump/model.py predicts the pump from parameters that the `model` bench fits, at each corner of a sign-off run, to block simulations: cp_bias alone for the master currents by range code, cp_core with its gate filters alone for the output-to-master ratio against VCTRL, cp_ota alone for offset and Gm, a short transient of cp_pfd alone for pulse width, overlap and skew, cp_core switched by bench pulses for injection and feedthrough, an .ac of cp_lf for the filter impedance and a .noise run for the white and flicker parts of each source and gate line. The model picks its trim code as the tester does, from the same fits made at 27 C and 3.3 V with the corner's process, and predicts at the corner with that code. It is then compared with the transistors in two ways that the fit never saw: its UP and DN currents against whole-path operating points (UP-only and DN-only at VCTRL 0.6, 1.5 and 2.4 V and between the sweep's points at RANGE 4, UP at TRIM 0, 8 and 15, and both at RANGE 1 and 7 from 1.525 to 1.975 V, 36 points), and its signed net charge per cycle against a 20-cycle whole-path transient at zero phase error with the same code (row model_charge, within 2 fC). The figures below come from the model in the sign-off run named above.
-
-| Figure (model) | typ | slow | fast |
-|---|---|---|---|
-| pump current against the whole path, worst of six points | 0.003 % | 0.003 % | 0.003 % |
-| net charge per cycle at zero phase error | -1.56 fC | -0.83 fC | -2.04 fC |
-| of which mismatch over the overlap / steering nodes / skew / injection (fC) | -0.57 / -0.11 / +0.40 / -1.28 | -0.73 / -0.09 / +0.46 / -0.47 | -0.50 / -0.12 / +0.28 / -1.70 |
-| filter impedance at fref | 194 ohm | 177 ohm | 216 ohm |
-| reference spur | -96.4 dBc | -102.7 dBc | -93.2 dBc |
-| output current noise at 100 kHz | 23.1 pA/rtHz | 21.5 pA/rtHz | 23.9 pA/rtHz |
-| pump's in-band phase noise at the PLL output | -92.2 dBc/Hz | -92.8 dBc/Hz | -91.9 dBc/Hz |
+pump/model.py predicts the pump from parameters that the `model` bench fits, at each corner of a sign-off run, to block simulations: cp_bias alone for the master currents by range code, cp_core with its gate filters alone for the output-to-master ratio against VCTRL, cp_ota alone for offset and Gm, a short transient of cp_pfd alone for pulse width, overlap and skew, cp_core switched by bench pulses for injection and feedthrough, an .ac of cp_lf for the filter impedance and a .noise run for the white and flicker parts of each source and gate line. The model picks its trim code as the tester does, from the same fits made at 27 C and 3.3 V with the corner's process, and predicts at the corner with that code. It is then compared with the transistors in two ways that the fit never saw: its UP and DN currents against whole-path operating points (UP-only and DN-only at VCTRL 0.6, 1.5 and 2.4 V and between the sweep's points at RANGE 4, UP at TRIM 0, 8 and 15, and both at RANGE 1 and 7 from 1.525 to 1.975 V, 36 points), and its signed net charge per cycle against a 20-cycle whole-path transient at zero phase error with the same code (row model_charge, within 2 fC). 
+In that run the model's pump current lay within 0.61, 0.73 and 0.69 % of the 36 whole-path points at fast, slow and typ, and its signed net charge within 0.38, 0.30 and 0.41 fC of the 20-cycle transient. The in-band phase noise is -92.2 dBc/Hz at typ with both sources on and -111.5 dBc/Hz in lock (conduction fraction 0.0117). The datasheet's model table gives the spur, both phase-noise figures, the net charge and the noise at every corner.
 
 The spur is the net charge as an impulse train into the filter impedance at fref, through Kvco = 50 MHz/V: 20 log10(Kvco Q |Z(fref)|). The in-band phase noise is the current noise times 2 pi N / Icp. With both sources held on, as in the .noise estimate, it is an upper bound. In lock each source conducts only for the reset pulse, so the locked figure scales the noise power by the conduction fraction (the pulse width from the PFD fit times fref). That scaling holds for the white parts, and the gate-line parts, which lie far below fref, scale by its square, so the locked figure is an upper estimate too. Its charge against phase offset holds only the share that the lagging steering node takes back, which gives about 1 % where the linearity bench, which also sees the finite edges, gives 3 %. The planted fault model_trim_lines_swapped (the core instance of the top cell takes TRMB2 and TRMB3 in the wrong order) moves the whole-path UP current by 6.25 % at TRIM 8, which the block fit does not see, and fails model_agreement.
 
 ## Control logic
 
-cp_ctrl (rtl/cp_ctrl.sv) carries each CONTROL word from the bus clock domain into the REF domain through a two-flop toggle synchroniser, holds it until an acknowledge toggle has come back through a second synchroniser, and stalls further writes until then. The self-checking testbench tb/cp_ctrl_tb.sv runs it in Icarus against a reference model of the register and its timing: every field, bursts of writes 20 ns, one REF period and two REF periods apart at eight bus-to-REF clock ratios, writes with REF stopped, reset in the middle of a write, and the trim procedure's own write sequence, which `python3 -m pump.logicbench` takes from pump/trim.py. The replay of the trim procedure starts from a reset with blank fuses and REF stopped, starts REF for each write, polls STATUS within the procedure's own limit of 64 reads and stops REF after each PINS read. tb/cp_ctrl_reset_tb.sv counts unknown outputs while reset is held (with REF running and no bus clock edge yet, and after the first bus clock edges) and after its release. Until the bus domain leaves reset, the TRIM pins and the TRIM field of CONTROL show the fuse inputs themselves. LOGIC_FIGURES The planted fault ack_before_second_flop (the REF domain takes the request from the first synchroniser flop) gives 26872 failures.
+cp_ctrl (rtl/cp_ctrl.sv) carries each CONTROL word from the bus clock domain into the REF domain through a two-flop toggle synchroniser, holds it until an acknowledge toggle has come back through a second synchroniser, and stalls further writes until then. The self-checking testbench tb/cp_ctrl_tb.sv runs it in Icarus against a reference model of the register and its timing: every field, bursts of writes 20 ns, one REF period and two REF periods apart at eight bus-to-REF clock ratios, writes with REF stopped, reset in the middle of a write, and the trim procedure's own write sequence, which `python3 -m pump.logicbench` takes from pump/trim.py. The replay of the trim procedure starts from a reset with blank fuses and REF stopped, starts REF for each write, polls STATUS within the procedure's own limit of 64 reads and stops REF after each PINS read. tb/cp_ctrl_reset_tb.sv counts unknown outputs while reset is held (with REF running and no bus clock edge yet, and after the first bus clock edges) and after its release. Until the bus domain leaves reset, the TRIM pins and the TRIM field of CONTROL show the fuse inputs themselves. In the clean-clone run the testbench made 181642 checks with no failure, and the reset test found no unknown output in 243 checks. The planted fault ack_before_second_flop (the REF domain takes the request from the first synchroniser flop) gives 26872 failures.
 
-flow/run.py takes cp_ctrl through the kit's stock OpenROAD flow on one core, at 100 MHz on the bus clock and 16.368 MHz on REF, repairs it at the slow and fast corners of the standard cells, and times the routed block at each corner with a 5 % derate. In the clean-clone run of 285d205 it took about 2 minutes (4 minutes in the run of e668c70, beside the record runs), routed with no violation, and gave 0.710 ns of worst setup slack and 0.137 ns of worst hold slack (the setup path is the combinational register read, the hold path inside the REF domain at the fast corner), on a die of 14826 um2 with 206 cells, 33 of them flip-flops.
+flow/run.py takes cp_ctrl through the kit's stock OpenROAD flow on one core, at 100 MHz on the bus clock and 16.368 MHz on REF, repairs it at the slow and fast corners of the standard cells, and times the routed block at each corner with a 5 % derate. In the clean-clone run of c03fefb it routed with no violation and gave 0.431 ns of worst setup slack and 0.129 ns of worst hold slack on a die of 14963 um2.
 
 ![cp_ctrl layout](doc/cp_ctrl_layout.png)
 
@@ -93,7 +118,7 @@ cp_ota (layout/cp_ota.py) draws each input pair as one row sharing its tail stri
 
 | Command | What it does |
 |---|---|
-| `make` | draws and extracts every drawn block, trims 20 fixed-seed mismatch samples at typ, then runs the whole-path lock at typ, and prints their figures (MAKE_TIME) |
+| `make` | draws and extracts every drawn block, trims 20 fixed-seed mismatch samples at typ, then runs the whole-path lock at typ, and prints their figures (about 14 minutes on 8 cores, estimated from the run above: about 2 minutes of layout, extraction and the 20 trim samples 8 at a time, and 9.7 to 14 minutes of lock run at typ; not timed as one command) |
 | `make layout` | draws every block that has a script layout/cp_*.py into build/gds (KLayout and the kit's PCells) |
 | `make extract` | extracts each drawn block with `signoff extract` and merges its parallel units (layout/merge_units.py) into build/extracted/BLOCK_units.spice, the netlists that the whole-path rows simulate |
 | `make plot` | redraws doc/BLOCK_layout.png of every drawn block from its GDS (layout/plot.py) |

@@ -78,36 +78,37 @@ The logic was taken through the kit's stock OpenROAD flow (flow/), at 100 MHz on
 
 Every figure below comes from one whole sign-off run of signoff/cplf.toml, named above the table. Trim rows hold 20 fixed-seed mismatch samples at each process corner, and every other transistor row is nominal. The corners are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 1.32 V, 105 C, bcs). The transistor rows simulate the Magic extraction of the drawn cp_core (capacitance only) with the schematics of the other blocks, as the Source column says. Note that signoff's own table (spec/table.md) calls every such row "schematic". The figure is the worst of the samples or VCTRL points at each corner.
 
-<!-- generated electrical table: python3 doc/plots.py /tmp/run2a3 --label 'clean-clone run of 2a36257'; edit the script, not the table -->
+<!-- generated electrical table: python3 doc/plots.py /tmp/ci2/main/build/signoff/cplf --label 'clean-clone run of c03fefb'; edit the script, not the table -->
 
-From the clean-clone run of 2a36257:
+From the clean-clone run of c03fefb:
 
 | Row | What it judges | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| lock | whole path on transistors locks at every corner: time until every REF to FB edge offset stays within 100 ps | at most 15 us | 9.785 | 11.92 | 7.647 | lock bench, extracted cp_core, schematic of the other blocks |
-| lock_typ | whole path on transistors locks: time until every REF to FB edge offset stays within 100 ps, from 100 mV off lock | at most 15 us | 9.785 |  |  | lock bench, extracted cp_core, schematic of the other blocks |
-| phase_linearity | worst error of charge less the zero-offset charge against pump current times offset, +-50 ps to +-2 ns, sign included (schematic) | at most 10 % | 2.131 | 3.418 | 2.816 | linearity bench, extracted cp_core, schematic of the other blocks |
-| net_charge | \|net charge per cycle\| at zero phase error over 200 cycles, filter from 1.5 V (extracted core) | at most 30 fC | 2.258 | 1.073 | 3.051 | netcharge bench, extracted cp_core, schematic of the other blocks |
+| lock | whole path on transistors locks at every corner: time until every REF to FB edge offset stays within 100 ps | at most 15 us | 9.724 | 12.05 | 7.708 | lock bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| lock_typ | whole path on transistors locks: time until every REF to FB edge offset stays within 100 ps, from 100 mV off lock | at most 15 us | 9.724 |  |  | lock bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| phase_linearity | worst error of charge less the zero-offset charge against pump current times offset, +-50 ps to +-2 ns, sign included (schematic) | at most 10 % | 3.206 | 5.974 | 2.708 | linearity bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| net_charge | \|net charge per cycle\| at zero phase error over 200 cycles, filter from 1.5 V (extracted core) | at most 30 fC | 2.962 | 1.768 | 3.377 | netcharge bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
 | flow_routing | violations after detailed routing of the control logic in the kit's OpenROAD flow | at most 0 | 0 |  |  | routed cp_ctrl, OpenROAD, slow and fast cells with 5 % derate |
-| flow_setup | worst setup slack of the control logic at the slow and fast corners with 5 % derate | at least 0 ns | 0.7099 |  |  | routed cp_ctrl, OpenROAD, slow and fast cells with 5 % derate |
-| flow_hold | worst hold slack of the control logic at the slow and fast corners with 5 % derate | at least 0 ns | 0.1372 |  |  | routed cp_ctrl, OpenROAD, slow and fast cells with 5 % derate |
-| model_agreement | Python model against the transistors on pump current, UP and DN at VCTRL 0.6, 1.5 and 2.4 V | at most 3 % | 0.0033 | 0.0031 | 0.0028 | Python model, fitted to block runs of the same corner |
-| ref_spur | reference spur predicted by the model | at most -60 dBc (stretch) | -96.42 | -102.7 | -93.16 | Python model, fitted to block runs of the same corner |
-| startup | after a 10 us supply ramp, time until VDD current is within 2 % of final and VX within 10 mV of VCTRL | at most 100 us | 44.03 | 49.49 | 37.3 | startup bench, extracted cp_core, schematic of the other blocks |
-| trim_mismatch | UP/DN mismatch after trim, at the trim condition (27 C, 3.3 V, VCTRL 1.5 V, code 4), each process, every sample (schematic) | at most 1 % | 0.7798 | 0.7809 | 0.782 | trim bench, extracted cp_core, schematic of the other blocks |
-| range_mismatch | UP/DN mismatch over VCTRL 0.6 to 2.4 V with the trim code found at 27 C (extracted core) | at most 3 % | 0.3463 | 0.3007 | 0.3836 | sweep bench, extracted cp_core, schematic of the other blocks |
-| ota_phase_margin | OTA loop phase margin, loaded as placed, at VCTRL 0.6, 1.5 and 2.4 V (extracted core) | at least 55 deg | 72.03 | 73.44 | 73.49 | ota bench, extracted cp_core, schematic of the other blocks |
-| noise_100k | output current noise at 100 kHz, both sources held on, a .noise estimate | at most 50 pA/rtHz | 22.94 | 21.38 | 23.78 | noise bench, extracted cp_core, schematic of the other blocks |
-| supply_vdd | VDD pin current, locked, code 4 | at most 1.4 mA | 1.002 |  |  | supply bench, extracted cp_core, schematic of the other blocks |
-| supply_vddl | VDDL pin current, locked, code 4 | at most 50 uA | 4.272 |  |  | supply bench, extracted cp_core, schematic of the other blocks |
+| flow_setup | worst setup slack of the control logic at the slow and fast corners with 5 % derate | at least 0 ns | 0.4306 |  |  | routed cp_ctrl, OpenROAD, slow and fast cells with 5 % derate |
+| flow_hold | worst hold slack of the control logic at the slow and fast corners with 5 % derate | at least 0 ns | 0.1294 |  |  | routed cp_ctrl, OpenROAD, slow and fast cells with 5 % derate |
+| model_agreement | Python model against the transistors on pump current, UP and DN at VCTRL 0.6, 1.5 and 2.4 V | at most 3 % | 0.6883 | 0.7348 | 0.6148 | Python model, fitted to block runs of the same corner |
+| ref_spur | reference spur predicted by the model | at most -60 dBc (stretch) | -92.11 | -97.66 | -89.78 | Python model, fitted to block runs of the same corner |
+| startup | after a 10 us supply ramp, time until VDD current is within 2 % of final and VX within 10 mV of VCTRL | at most 100 us | 42.63 | 48.07 | 37.54 | startup bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| trim_mismatch | UP/DN mismatch after trim, at the trim condition (27 C, 3.3 V, VCTRL 1.5 V, code 4), each process, every sample (schematic) | at most 1 % | 0.7654 | 0.7215 | 0.7374 | trim bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| range_mismatch | UP/DN mismatch over VCTRL 0.6 to 2.4 V with the trim code found at 27 C (extracted core) | at most 3 % | 0.3463 | 0.3006 | 0.3835 | sweep bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| ota_phase_margin | OTA loop phase margin, loaded as placed, at VCTRL 0.6, 1.5 and 2.4 V (extracted core) | at least 55 deg | 71.3 | 72.85 | 72.94 | ota bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| noise_100k | output current noise at 100 kHz, both sources held on, a .noise estimate | at most 50 pA/rtHz | 22.94 | 21.38 | 23.78 | noise bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| supply_vdd | VDD pin current, locked, code 4 | at most 1.4 mA | 0.9995 |  |  | supply bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| supply_vddl | VDDL pin current, locked, code 4 | at most 50 uA | 4.277 |  |  | supply bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
 | logic_bench | failures of the self-checking bench of the control logic against its model | at most 0 | 0 |  |  | RTL in Icarus |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 |  |  | RTL in Icarus |
-| ota_offset | systematic offset of the OTA in unity gain, VX against VCTRL, loaded by the core as placed (the DC loop gain is printed beside it) | at most 2 mV | 0.8969 | 0.8435 | 1.05 | ota bench, extracted cp_core, schematic of the other blocks |
-| range_current | largest error of IUP and IDN against 100 uA a code, codes 1, 4 and 7, VCTRL 1.5 V, trim 8 (schematic) | at most 3 % | 0.784 | 0.772 | 0.851 | range bench, extracted cp_core, schematic of the other blocks |
+| model_charge | model's signed net charge per cycle at zero phase error, with the code that the tester's rule picks at 27 C and 3.3 V, against a 20-cycle whole-path transient with the same code | at most 2 fC | 0.4054 | 0.2966 | 0.3813 | Python model, fitted to block runs of the same corner |
+| ota_offset | systematic offset of the OTA in unity gain, VX against VCTRL, loaded by the core as placed (the DC loop gain is printed beside it) | at most 2 mV | 0.8971 | 0.839 | 1.058 | ota bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| range_current | largest error of IUP and IDN against 100 uA a code, codes 1, 4 and 7, VCTRL 1.5 V, trim 8 (schematic) | at most 3 % | 0.784 | 0.772 | 0.85 | range bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
 | pfd_hold | UP and DN edges with no clock edge within 5 ns before them, cp_pfd alone: both clocks held high for 20 us after a reset, then each held high while the other runs (schematic) | at most 0 | 0 | 0 | 0 | pfd_hold bench, cp_pfd schematic alone |
-| powerup_settle | after a step of RANGE from 0 to 4 with the clocks running, time until VX stays within 10 mV of VCTRL, judged over the 3.5 us after the step while the gate lines still charge (make powerup-window runs the same step to 80 us) | at most 100 us | 0.1531 | 0.1635 | 0.1247 | powerup bench, extracted cp_core, schematic of the other blocks |
-| powerup_leakage | VDD pin current at RANGE 0 with REF and FB running, mean over the half microsecond before the step (the leakage with the clocks still held low is printed as ivdd_static_ua) | at most 1 uA | 0.1378 | 0.1212 | 0.1977 | powerup bench, extracted cp_core, schematic of the other blocks |
-| capture | charge per cycle less the zero-offset charge against pump current times offset at +-20, +-40 and +-55 ns, sign included: the detector keeps its sign and gain over the whole period (schematic PFD, extracted core) | at most 10 % | 4.455 | 4.345 | 5.106 | linearity bench, extracted cp_core, schematic of the other blocks |
+| powerup_settle | after a step of RANGE from 0 to 4 with the clocks running, time until VX stays within 10 mV of VCTRL, judged over the 3.5 us after the step while the gate lines still charge (make powerup-window runs the same step to 80 us) | at most 100 us | 0.1424 | 0.1592 | 0.1178 | powerup bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| powerup_leakage | VDD pin current at RANGE 0 with REF and FB running, mean over the half microsecond before the step (the leakage with the clocks still held low is printed as ivdd_static_ua) | at most 1 uA | 0.1377 | 0.1212 | 0.1905 | powerup bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
+| capture | charge per cycle less the zero-offset charge against pump current times offset at +-20, +-40 and +-55 ns, sign included: the detector keeps its sign and gain over the whole period (schematic PFD, extracted core) | at most 10 % | 4.452 | 4.095 | 5.1 | linearity bench, extracted cp_bias, cp_core, cp_ota, schematic of the other blocks |
 
 <!-- end of electrical table -->
 
@@ -119,7 +120,7 @@ The eight crossings of the specification's ranges that no locked corner holds (f
 
 At RANGE 4 the trimmed UP and DN currents stay within 1 % of their value at 1.5 V from 0.6 to 2.4 V at every corner (doc/records/pump_currents.txt, schematic). Saturation voltage grows with the square root of the code, so at the slow corner the usable range narrows as the code rises:
 
-<!-- generated range table: python3 doc/plots.py /tmp/run2a3 --label 'clean-clone run of 2a36257'; edit the script, not the table -->
+<!-- generated range table: python3 doc/plots.py /tmp/ci2/main/build/signoff/cplf --label 'clean-clone run of c03fefb'; edit the script, not the table -->
 
 From the record doc/records/range_span_slow.txt, schematic of every block:
 
@@ -155,15 +156,15 @@ pump/trim.py holds the procedure, which the trim bench runs on every mismatch sa
 
 ![UP/DN mismatch before and after trim](plots/trim_mismatch.png)
 
-<!-- generated trim table: python3 doc/plots.py /tmp/run2a3 --label 'clean-clone run of 2a36257'; edit the script, not the table -->
+<!-- generated trim table: python3 doc/plots.py /tmp/ci2/main/build/signoff/cplf --label 'clean-clone run of c03fefb'; edit the script, not the table -->
 
-From the clean-clone run of 2a36257:
+From the clean-clone run of c03fefb:
 
 | Corner | Samples | Before trim, worst | mean | sigma | After trim, worst | mean | sigma | Codes found |
 |---|---|---|---|---|---|---|---|---|
-| typ | 20 | 2.53 % | 0.97 % | 0.71 % | 0.78 % | 0.42 % | 0.23 % | 6 to 9 |
-| slow | 20 | 2.50 % | 0.96 % | 0.69 % | 0.78 % | 0.42 % | 0.23 % | 6 to 9 |
-| fast | 20 | 2.56 % | 0.99 % | 0.72 % | 0.78 % | 0.43 % | 0.23 % | 6 to 9 |
+| typ | 20 | 3.15 % | 1.46 % | 0.86 % | 0.77 % | 0.34 % | 0.24 % | 7 to 10 |
+| slow | 20 | 3.07 % | 1.42 % | 0.84 % | 0.72 % | 0.33 % | 0.23 % | 7 to 10 |
+| fast | 20 | 3.22 % | 1.49 % | 0.88 % | 0.74 % | 0.35 % | 0.24 % | 6 to 10 |
 
 <!-- end of trim table -->
 
@@ -185,21 +186,21 @@ The lock bench starts the filter and VX at 1.40 V with the VCO bench model (50 M
 
 pump/model.py predicts the pump from block simulations of the same corner, with the trim code that the tester's rule picks from the same fits at 27 C and 3.3 V. The reference spur is the net charge as an impulse train into the filter impedance at fref through Kvco = 50 MHz/V. The in-band phase noise is the current noise times 2 pi N / Icp, given twice: with both sources held on, as the .noise estimate takes them, which is an upper bound, and in lock, with the noise power scaled by the conduction fraction of the pulses (the pulse width from the PFD fit times fref). The scaling holds for the white parts of the noise, and the gate-line parts, which lie far below fref, scale by the square of the fraction, so the locked figure is an upper estimate as well. The model's net charge is held within 2 fC of a 20-cycle whole-path transient with the same code (row model_charge). The specification's stretch goal for the spur is -60 dBc.
 
-<!-- generated model table: python3 doc/plots.py /tmp/run2a3 --label 'clean-clone run of 2a36257'; edit the script, not the table -->
+<!-- generated model table: python3 doc/plots.py /tmp/ci2/main/build/signoff/cplf --label 'clean-clone run of c03fefb'; edit the script, not the table -->
 
-From the clean-clone run of 2a36257:
+From the clean-clone run of c03fefb:
 
-| Corner | Reference spur | In-band phase noise at the PLL output | Net charge per cycle | Output noise at 100 kHz |
-|---|---|---|---|---|
-| typ | -96.4 dBc | -92.2 dBc/Hz | -1.56 fC | 23.1 pA/rtHz |
-| slow | -102.7 dBc | -92.8 dBc/Hz | -0.83 fC | 21.5 pA/rtHz |
-| fast | -93.2 dBc | -91.9 dBc/Hz | -2.04 fC | 23.9 pA/rtHz |
+| Corner | Reference spur | In-band phase noise, both sources on | In lock, conduction fraction | Net charge per cycle | Whole-path transient | Output noise at 100 kHz |
+|---|---|---|---|---|---|---|
+| typ | -92.1 dBc | -92.2 dBc/Hz | -111.5 dBc/Hz, 0.0117 | -2.56 fC | -2.96 fC | 23.1 pA/rtHz |
+| slow | -97.7 dBc | -92.8 dBc/Hz | -110.7 dBc/Hz, 0.0163 | -1.48 fC | -1.78 fC | 21.5 pA/rtHz |
+| fast | -89.8 dBc | -91.9 dBc/Hz | -111.9 dBc/Hz, 0.0100 | -3.01 fC | -3.39 fC | 23.9 pA/rtHz |
 
 <!-- end of model table -->
 
 ## Area
 
-The drawn cp_core covers 9403 um2 (88.1 by 106.7 um), cp_bias 12958 um2 (160 by 81 um) and cp_ota 14682 um2 (91.0 by 161.3 um), each clean in the kit's KLayout DRC and matched to its schematic in LVS. The routed cp_ctrl block is 14826 um2 (about 122 by 122 um, 206 cells). cp_pfd, cp_gatefilter and cp_lf are schematics. Their largest devices are the loop filter's MIM capacitors, 750 pF at 1.5 fF/um2, or about 0.50 mm2, which set the size of the macro.
+The drawn cp_core covers 9403 um2 (88.1 by 106.7 um), cp_bias 12958 um2 (160 by 81 um) and cp_ota 14682 um2 (91.0 by 161.3 um), each clean in the kit's KLayout DRC and matched to its schematic in LVS. The routed cp_ctrl block is 14963 um2 (clean-clone run of c03fefb). cp_pfd, cp_gatefilter and cp_lf are schematics. Their largest devices are the loop filter's MIM capacitors, 750 pF at 1.5 fF/um2, or about 0.50 mm2, which set the size of the macro.
 
 ![cp_core layout](cp_core_layout.png)
 
