@@ -299,7 +299,7 @@ Steering switches at 105 C and 3.0 V
 
 At the crossing of the fs process, 105 C and VDD = 3.0 V, the sweep bench gave 3.44 % of UP/DN mismatch at VCTRL = 2.4 V against the specification's 3 %, and the OTA, with the core as load, held VX only within -7.95 mV of VCTRL there. The UP path has 0.6 V at 2.4 V, and its steering switch (w = 10 um, l = 0.4 um) dropped 0.31 V where the plan gave it 80 mV, so the source and its cascode left saturation. Each UP steering switch is now 20 um wide, drawn as two 10 um fingers on either side of a shared VX strip (OUT, SU, VX, SU, OUT), and drops 0.16 V there. In scratch runs on the schematic at that crossing, widths of 20 and 30 um gave 0.54 and 0.48 % of mismatch at 2.4 V, and at typical the net charge per cycle went from -5.15 fC at 10 um to -3.81 and -3.40 fC. The 20 um switch adds 14 fF of switching gate charge to each of UP and UPB, so the fixtures that load the PFD with the core (its block bench, pfd_hold and the model's PFD fixture) now carry 74 fF on those lines, and the extracted SU node grew from 123 to 130 fF at typical, against the 0.3 pF budget. The drawn core grew by 1.6 um to 88.1 by 106.7 um. In the PFD block bench the heavier UP lines slowed the UP path by 17 ps at typical, so the REF to UP delay now exceeds the FB to DN delay by about 16 ps, and the UP/UPB skew grew at the crossings where the PMOS devices are fast (17.5 ps at sf, 105 C, against 9.7 ps before). Six output-driver units on the UP half of cp_pfd in place of five, to restore the edge rate, made that skew worse (11 to 31 ps at the crossings, because the predriver was then too small for the driver), and were not kept. The whole-path net charge carries both effects and decides, so it was recorded again at the crossings.
 
-The DN side had the same fault at the other end of the range. At sf, 105 C and 3.0 V, with the core as load, the OTA held VX within +2.04 mV of VCTRL at 0.6 V, against the 2 mV of its budget, because the DN sink and its 5 um steering switch were short of headroom. In scratch runs on the schematic at that crossing, DN switches of 7.5 and 10 um gave +0.92 and +0.68 mV. Each DN steering switch is now 10 um wide, drawn as two 5 um fingers in the same arrangement as the UP pair. It adds 9 fF of switching gate charge to DN and DNB (19 fF over the swing at 10 um), so the PFD fixtures carry 49 fF on those lines, and the extracted SD wiring grew from 18.8 to 19.7 fF. The heavier DN lines also bring the FB to DN delay closer to the REF to UP delay: 3.2 ps apart at slow and 6.5 ps at fast in the block bench, against 16 ps with the UP pair alone widened. The DN/DNB skew grew to 14.8 ps at sf, 105 C. With both pairs widened the usable range at RANGE 7 and the slow corner runs from 0.48 to 2.38 V (0.59 to 2.06 V with both pairs narrow), and the crossings give at most 0.60 % of mismatch over VCTRL, 9.31 fC of net charge and 1.69 mV of OTA offset (make crossings and make ota-crossings). In the same make pfd run the whole block bench at typ lost its operating point, where ngspice's transient fallback stopped at its first time point, although its capacitive loads do not enter the operating point itself; the record shows that run as failed, and its cause was not looked into.
+The DN side had the same fault at the other end of the range. At sf, 105 C and 3.0 V, with the core as load, the OTA held VX within +2.04 mV of VCTRL at 0.6 V, against the 2 mV of its budget, because the DN sink and its 5 um steering switch were short of headroom. In scratch runs on the schematic at that crossing, DN switches of 7.5 and 10 um gave +0.92 and +0.68 mV. Each DN steering switch is now 10 um wide, drawn as two 5 um fingers in the same arrangement as the UP pair. It adds 9 fF of switching gate charge to DN and DNB (19 fF over the swing at 10 um), so the PFD fixtures carry 49 fF on those lines, and the extracted SD wiring grew from 18.8 to 19.7 fF. The heavier DN lines also bring the FB to DN delay closer to the REF to UP delay: 3.2 ps apart at slow and 6.5 ps at fast in the block bench, against 16 ps with the UP pair alone widened. The DN/DNB skew grew to 14.8 ps at sf, 105 C. With both pairs widened the usable range at RANGE 7 and the slow corner runs from 0.48 to 2.38 V (0.59 to 2.06 V with both pairs narrow), and the eight crossings that were run give at most 0.60 % of mismatch over VCTRL, 9.31 fC of net charge and 1.69 mV of OTA offset (make crossings and make ota-crossings). In the same make pfd run the whole block bench at typ lost its operating point, where ngspice's transient fallback stopped at its first time point, although its capacitive loads do not enter the operating point itself; the record shows that run as failed, and its cause was not looked into.
 
 Trim pins unknown before the first bus clock
 --------------------------------------------

@@ -83,7 +83,7 @@ A second reading of the plan, again without simulation, found two faults in the 
 Review of the first cut
 -----------------------
 
-The first whole-path circuits were read again as a designer would, with two short whole-path runs at typical (charge per cycle at large phase offsets, and operating points at every range code). The four findings below were repaired in the circuits, and each has a bench case. The crossings of the specification's ranges that no locked corner holds were run once as well, and are listed after the table.
+The first whole-path circuits were read again as a designer would, with two short whole-path runs at typical (charge per cycle at large phase offsets, and operating points at every range code). The four findings below were repaired in the circuits, and each has a bench case. Eight crossings of the specification's ranges that no locked corner holds were run once as well; they are listed after the table, with the crossings that were not run.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The first whole-path circuits were read again as a designer would, with two shor
      - The edge-triggered PFD first gave 26.5 ps sigma of UP width minus DN width in ten block-bench samples, because its slow reset edge turned threshold mismatch into timing. Its reset delay now sits in a NAND stack followed by an inverter that gives both clear devices a sharp edge, which gives 6.81 ps. The netcharge bench, which each sample runs after its own trim, carries a 1 Tohm node shunt, without which one slow sample found no operating point.
      - make pfd (doc/records/pfd_corners.txt); make netcharge-samples (doc/records/netcharge_samples.txt, schematic): 20 samples at typ and slow, worst 10.08 fC at typ and 9.00 fC at slow against the 15 fC design aim and the specification's 30 fC (run again with the PFD keeper and the OTA handover; 10.57 and 11.01 fC before)
 
-Each block's shortest bench was also run at the crossings of the specification's ranges that no locked corner holds (``make crossings``, doc/records/crossings.txt, schematic): ff at 105 C with 3.0 V and 1.08 V, ss at 105 C with 3.6 V and 1.32 V, sf and fs at -40 C and 105 C with 3.0 V and 1.08 V, and the passives against the transistors (ff with res and cap wcs, ss with bcs). The PFD block bench ran at the same crossings while it was designed.
+Each block's shortest bench was also run at eight crossings of the specification's ranges that no locked corner holds (``make crossings``, doc/records/crossings.txt, schematic): ff at 105 C, 3.0 V and 1.08 V with bcs passives; ss at 105 C, 3.6 V and 1.32 V with wcs passives; sf and fs at -40 C and at 105 C, each with 3.0 V, 1.08 V and typical passives; ff at 105 C, 3.6 V and 1.32 V with wcs passives; and ss at -40 C, 3.0 V and 1.08 V with bcs passives. The other crossings of the specification's ranges were not run, among them ss at 105 C with 3.0 V and 1.08 V, ss at -40 C with 3.6 V, ff at -40 C with either supply, typical transistors at either end of temperature or supply, and VDD and VDDL at opposite ends of their ranges; the figures below hold for the eight alone. The PFD block bench ran at the same crossings while it was designed.
 
 The first run found two failures, both in the benches rather than the circuits. At sf, -40 C, 3.0 V the start-up bench never brought VX within 10 mV of VCTRL, because VCTRL had discharged to about 60 mV through the PMOS drain junctions while VDD was at 0 V. The tester force on VCTRL now ramps with the supplies, and that crossing settles in 45.1 us. The range bench stalled with "timestep too small" at a test-mode change at ff and sf, 105 C, 3.0 V. It then integrated with first-order Gear, and read 0.63 % and 0.71 % there; it now reads each current as an operating point.
 

@@ -25,7 +25,8 @@ CORNERS = {
 }
 
 
-# crossings of the specification's ranges that no locked corner holds
+# eight crossings of the specification's ranges that no locked corner holds; the other
+# crossings (ss at 105 C with 3.0 V and 1.08 V among them) are not run
 CROSSINGS = {
     "ff_hot_low": ("ff", "bcs", 105, 3.0, 1.08),
     "ss_hot_high": ("ss", "wcs", 105, 3.6, 1.32),

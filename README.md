@@ -84,7 +84,7 @@ flow/run.py takes cp_ctrl through the kit's stock OpenROAD flow on one core, at 
 
 ## Records
 
-The record targets run on the schematic of every block, and every record below was made before cp_bias and cp_ota were drawn and before the equalising load on DN was removed from cp_pfd; they are run again, in one pass, once the whole macro is drawn. `make crossings` (doc/records/crossings.txt) runs each block's shortest bench, the trim, the sweep, the start-up and the net charge at the eight crossings of the specification's ranges that no locked corner holds. No run failed: the trim residual is at most 0.18 %, the mismatch over VCTRL at most 0.60 % (fs, 105 C, 3.0 V, at 2.4 V), the start-up at most 48.7 us, the noise at most 23.8 pA/rtHz and the net charge at most 9.31 fC (ff with res and cap wcs). Before the steering switches were widened (UP from 10 to 20 um, DN from 5 to 10 um), the sweep gave 3.44 % at fs, 105 C, 3.0 V and VCTRL = 2.4 V, over the specification's 3 %, and the OTA offset reached +2.04 mV at sf, 105 C, 3.0 V and 0.6 V (doc/design_notes.rst). The OTA record (`make ota-crossings`, doc/records/ota_crossings.txt) now gives an offset of at most 0.98 mV at the locked corners and 1.69 mV at the crossings (fs, 105 C, 3.0 V, at 2.4 V), within the 2 mV of the OTA budget.
+The record targets run on the schematic of every block, and every record below was made before cp_bias and cp_ota were drawn and before the equalising load on DN was removed from cp_pfd; they are run again, in one pass, once the whole macro is drawn. `make crossings` (doc/records/crossings.txt) runs each block's shortest bench, the trim, the sweep, the start-up and the net charge at eight crossings of the specification's ranges that no locked corner holds, the list in pump/records.py: ff at 105 C, 3.0 V and 1.08 V with bcs passives; ss at 105 C, 3.6 V and 1.32 V with wcs passives; sf and fs at -40 C and at 105 C, each with 3.0 V, 1.08 V and typical passives; ff at 105 C, 3.6 V and 1.32 V with wcs passives; and ss at -40 C, 3.0 V and 1.08 V with bcs passives. The other crossings of the specification's ranges were not run, among them ss at 105 C with 3.0 V and 1.08 V, ss at -40 C with 3.6 V, ff at -40 C with either supply, typical transistors at either end of temperature or supply, and VDD and VDDL at opposite ends of their ranges. At the eight, no run failed: the trim residual is at most 0.18 %, the mismatch over VCTRL at most 0.60 % (fs, 105 C, 3.0 V, at 2.4 V), the start-up at most 48.7 us, the noise at most 23.8 pA/rtHz and the net charge at most 9.31 fC (ff with res and cap wcs). Before the steering switches were widened (UP from 10 to 20 um, DN from 5 to 10 um), the sweep gave 3.44 % at fs, 105 C, 3.0 V and VCTRL = 2.4 V, over the specification's 3 %, and the OTA offset reached +2.04 mV at sf, 105 C, 3.0 V and 0.6 V (doc/design_notes.rst). The OTA record (`make ota-crossings`, doc/records/ota_crossings.txt) now gives an offset of at most 0.98 mV at the locked corners and 1.69 mV at the eight crossings (fs, 105 C, 3.0 V, at 2.4 V), within the 2 mV of the OTA budget.
 
 `make pfd` (doc/records/pfd_corners.txt) runs the PFD block bench, now loaded as the drawn core and the top cell's wire estimate load it (40 fF on UP and UPB, 39 fF on DN and DNB). The record was made with the earlier loads of 74 and 49 fF and the equalising load on DN, and was not run again (signoff/pending). At slow and fast it gives 0.70 and 0.34 ns of full-current overlap, no truth-table error and 244 and 677 mV of static margin, and the REF to UP delay exceeds the FB to DN delay by 3.2 and 6.5 ps. Its whole run at typ lost its operating point (ngspice's transient fallback stopped at its first time point) and is recorded as failed; the zero-offset part at typ, in the mismatch samples, ran. The UP/UPB skew reaches 17.5 ps and the DN/DNB skew 14.8 ps at sf, 105 C, against the 10 ps skew share of the net-charge budget (signoff/pending). Over ten mismatch samples at typ the UP minus DN width has a sigma of 4.84 ps and a mean of +8.8 ps, part of which follows the order in which the two halves are instantiated (doc/design_notes.rst).
 
@@ -131,11 +131,11 @@ cp_ota (layout/cp_ota.py) draws each input pair as one row sharing its tail stri
 | `make flow` | takes cp_ctrl through the OpenROAD flow into build/flow and prints its violations, slack and area (flow/run.py) |
 | `make flow-plot` | redraws doc/cp_ctrl_layout.png from the routed GDS (flow/plot.py) |
 | `make plots RUN=build/signoff/cplf LABEL="..."` | redraws the datasheet's plots in doc/plots/, its generated tables and the README's results table from a sign-off run, the block configurations' runs beside it and the records (doc/plots.py) |
-| `make crossings` | runs each block's shortest bench, the sweep and the net charge at the crossings of the specification's ranges that no locked corner holds (doc/records/crossings.txt) |
-| `make pfd` | runs the cp_pfd block bench at typ, slow and fast, over ten mismatch samples at typ, and its zero-offset part at the crossings (doc/records/pfd_corners.txt) |
+| `make crossings` | runs each block's shortest bench, the sweep and the net charge at eight crossings of the specification's ranges that no locked corner holds, listed in Records; the other crossings are not run (doc/records/crossings.txt) |
+| `make pfd` | runs the cp_pfd block bench at typ, slow and fast, over ten mismatch samples at typ, and its zero-offset part at the eight crossings of `make crossings` (doc/records/pfd_corners.txt) |
 | `make acquisition` | runs the lock bench from VCTRL 0.6 V and 2.4 V with the first FB edge 0.75 of a period late, at typ and slow (doc/records/acquisition.txt) |
 | `make netcharge-samples` | runs the netcharge bench on fixed-seed mismatch samples at typ and slow, 20 of each unless `RECORD_SAMPLES` says otherwise (doc/records/netcharge_samples.txt) |
-| `make ota-crossings` | runs the OTA bench at VCTRL 0.6, 1.5 and 2.4 V at the locked corners and at the crossings, and records the offset, DC loop gain and phase margin (doc/records/ota_crossings.txt) |
+| `make ota-crossings` | runs the OTA bench at VCTRL 0.6, 1.5 and 2.4 V at the locked corners and at the eight crossings of `make crossings`, and records the offset, DC loop gain and phase margin (doc/records/ota_crossings.txt) |
 | `make powerup-window` | runs the powerup step with the clocks running to 80 us at typ and slow, and records the worst abs(VX - VCTRL) and the settle time of the VDD current (doc/records/powerup_window.txt) |
 
 The record targets run on the schematic of every block, with `RECORD_JOBS` ngspice runs at once (4 by default). `.ci/run` installs pytest and numpy, checks that every tool below is there, and runs `make check`, with an empty HOME if need be.

@@ -112,7 +112,7 @@ From the clean-clone run of c03fefb:
 
 <!-- end of electrical table -->
 
-The eight crossings of the specification's ranges that no locked corner holds (fs and sf at -40 and 105 C and 3.0 V, ff at 105 C and 3.0 V, ss at 105 C and 3.6 V, ff with wcs and ss with bcs passives) were run on the schematic of every block (doc/records/crossings.txt and ota_crossings.txt). There the trim residual is at most 0.18 %, the mismatch over VCTRL at most 0.60 %, the net charge at most 9.3 fC, the noise at most 23.8 pA/rtHz and the OTA offset at most 1.69 mV. One budget item is missed while the figure that it serves is met: the PFD's UP/UPB skew reaches 17.5 ps and its DN/DNB skew 14.8 ps at sf, 105 C, against the 10 ps share of skew in the net-charge budget (doc/records/pfd_corners.txt).
+Eight crossings of the specification's ranges that no locked corner holds were run on the schematic of every block (doc/records/crossings.txt and ota_crossings.txt): ff at 105 C, 3.0 V and 1.08 V with bcs passives; ss at 105 C, 3.6 V and 1.32 V with wcs passives; sf and fs at -40 C and at 105 C, each with 3.0 V, 1.08 V and typical passives; ff at 105 C, 3.6 V and 1.32 V with wcs passives; and ss at -40 C, 3.0 V and 1.08 V with bcs passives. The other crossings of the specification's ranges were not run, among them ss at 105 C with 3.0 V and 1.08 V, ss at -40 C with 3.6 V, ff at -40 C with either supply, typical transistors at either end of temperature or supply, and VDD and VDDL at opposite ends of their ranges, so the figures that follow bound these eight alone. At the eight, the trim residual is at most 0.18 %, the mismatch over VCTRL at most 0.60 %, the net charge at most 9.3 fC, the noise at most 23.8 pA/rtHz and the OTA offset at most 1.69 mV. One budget item is missed while the figure that it serves is met: the PFD's UP/UPB skew reaches 17.5 ps and its DN/DNB skew 14.8 ps at sf, 105 C, against the 10 ps share of skew in the net-charge budget (doc/records/pfd_corners.txt).
 
 ## Pump current and usable range
 
