@@ -4,7 +4,7 @@ CONFIG := signoff/cplf.toml
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 FLOW_GDS := build/flow/results/ihp-sg13g2/cp_ctrl/base/6_final.gds
 
-.PHONY: all trim lock logic test layout extract plot check plots rangespan currents rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window ota-crossings flow flow-plot clean
+.PHONY: all trim lock logic test layout extract latchup plot check plots rangespan currents rangecodes trimcodes netcharge-samples acquisition crossings pfd powerup-window ota-crossings flow flow-plot clean
 
 all: trim lock
 
@@ -56,8 +56,14 @@ flow-plot: $(FLOW_GDS)
 # in one still lets the others run
 CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
 
+# the latch-up reach of each part of the drawn blocks' N+ active (layout/latchup.py), which the kit's deck
+# judges by whole shape
+latchup: layout
+	$(PYTHON) layout/latchup.py $(BLOCKS:%=build/gds/%.gds)
+
 check: test extract
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	status=0; $(PYTHON) layout/latchup.py $(BLOCKS:%=build/gds/%.gds) || status=1; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 rangecodes:
 	$(PYTHON) -m pump.records rangecodes

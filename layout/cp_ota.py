@@ -204,8 +204,11 @@ def main():
         strip_to(drain_strip, drain, y + rows[drain][0], 0.3)
         gate_to(device.gates[0], "below", gate, gate_rows[gate])
 
-    # mirror, two rows of 24 fingers, mirror1 (A) and mirror2 (B) interleaved with equal moments
-    for y, pattern in ((16.0, "ABABBBAAABAB"), (28.0, "BABAAABBBABA")):
+    # mirror, two rows of 24 fingers, mirror1 (A) and mirror2 (B) interleaved with equal moments, with a
+    # substrate tie between the rows: each part of every N+ active must lie within 20 um of a tie (LU.b),
+    # and the rows' middles are 37 um from the side columns
+    ptap_mirror = 26.6
+    for y, pattern in ((16.0, "ABABBBAAABAB"), (ptap_mirror + 3.0, "BABAAABBBABA")):
         strips, gates = ["VSS", "VSS"], [(None, "below")]
         for drain in pairs(pattern, "fold_p1", "fold_p2"):
             strips += [drain, "VSS"]
@@ -215,17 +218,19 @@ def main():
         rows = {"VSS": (5.0, RAIL), "fold_p1": (6.2, 0.3), "fold_p2": (3.8, 0.3)}
         finger_row("nmosHV", 10.0, 1.5, y, strips, gates, rows, {"mirror": y - 1.0})
 
+    tap("ptap1", -38.0, 38.0, ptap_mirror)
+
     # nmos cascodes, single-finger units
-    y = 40.0
+    y = ptap_mirror + 15.0
     rows = {"VSS": (5.0, RAIL), "fold_p1": (6.2, 0.3), "mirror": (6.8, 0.3), "fold_p2": (3.8, 0.3), "OUT": (3.2, 0.3)}
     cascode_row("nmosHV", y, "ABABABBABBAABAABABAB", (("fold_p1", "mirror"), ("fold_p2", "OUT")), "VSS", "vbnc", rows)
 
     # a substrate tie between the cascodes and the input pair, within reach of every unit (LU.b)
-    ptap_cascode = 50.6
+    ptap_cascode = y + 10.6
     tap("ptap1", -38.0, 38.0, ptap_cascode)
 
     # nmos input pair
-    y = 53.6
+    y = ptap_cascode + 3.0
     input_row("nmosHV", 18.75, y, "ABBAABBABAABBAAB", "fold_n1", "fold_n2", "tail_n")
     inn_n = y + 18.75 + 1.0
 
@@ -305,11 +310,12 @@ def main():
     tap("ntap1", -38.0, 38.0, top_y + 1.0)
     # the kit's ntap1 carries nBuLay, so the n columns keep 2 um from the strips (NBL.b)
     for x in (-SUPPLY_X, SUPPLY_X):
-        column_tap("ptap1", x, 1.5, ptap_cascode - 0.5)
+        column_tap("ptap1", x, 1.5, ptap_mirror - 0.5)
+        column_tap("ptap1", x, ptap_mirror + 1.5, ptap_cascode - 0.5)
         column_tap("ptap1", x, ptap_cascode + 1.5, ptap_mid - 0.5)
         column_tap("ntap1", x, ntap_mid + 3.0, ntap_cascode - 2.0)
         column_tap("ntap1", x, ntap_cascode + 3.0, top_y - 1.0)
-    supply_rows = {"VSS": [0.5, ptap_cascode + 0.5, ptap_mid + 0.5],
+    supply_rows = {"VSS": [0.5, ptap_mirror + 0.5, ptap_cascode + 0.5, ptap_mid + 0.5],
                    "VDD": [ntap_mid + 0.5, ntap_cascode + 0.5, top_y + 1.5]}
     for net, ys in supply_rows.items():
         for y in ys:

@@ -100,7 +100,7 @@ Four blocks are drawn, each by a short klayout.db script of its own in layout/ f
 |---|---|---|---|
 | cp_core | PMOS and NMOS common-centroid arrays | 88.1 by 106.7 um | UP against DN current over VCTRL 0.6 to 2.4 V |
 | cp_bias | the reference diode and the coded legs of sets a, b and c in one common-centroid array | 160 by 81 um | master currents at RANGE 1, 4 and 7 against 12.5 uA a code |
-| cp_ota | common-centroid and interdigitated rows with dummies | 91.0 by 161.3 um | phase margin in unity gain, loaded by the core as placed |
+| cp_ota | common-centroid and interdigitated rows with dummies | 91.0 by 162.9 um | phase margin in unity gain, loaded by the core as placed |
 
 ![cp_core layout](doc/cp_core_layout.png)
 
@@ -112,7 +112,7 @@ cp_bias (layout/cp_bias.py) places the reference diode (8 units) and the legs a 
 
 ![cp_ota layout](doc/cp_ota_layout.png)
 
-cp_ota (layout/cp_ota.py) draws each input pair as one row sharing its tail strip, 20 + 20 fingers for the PMOS pair and 16 + 16 for the NMOS pair, ordered so that both devices of a pair have equal first and second moments, with the INP and INN risers on opposite sides at equal length (43.6 and 44.8 um). The mirror, the folding sources, the feeds and the cascodes stand in rows of their own in the same anti-symmetric order, with a dummy at each end of every row.
+cp_ota (layout/cp_ota.py) draws each input pair as one row sharing its tail strip, 20 + 20 fingers for the PMOS pair and 16 + 16 for the NMOS pair, ordered so that both devices of a pair have equal first and second moments, with the INP and INN risers on opposite sides at equal length (43.6 and 44.8 um). The mirror, the folding sources, the feeds and the cascodes stand in rows of their own in the same anti-symmetric order, with a dummy at each end of every row. Substrate ties run across the block below the mirror, between its two rows, between the NMOS cascodes and the input pair, and under the n-well, with columns at both sides, so that each part of every N+ active lies within the 20 um of the kit's rule LU.b of a tie.
 
 ## Use
 
@@ -122,7 +122,8 @@ cp_ota (layout/cp_ota.py) draws each input pair as one row sharing its tail stri
 | `make layout` | draws every block that has a script layout/cp_*.py into build/gds (KLayout and the kit's PCells) |
 | `make extract` | extracts each drawn block with `signoff extract` and merges its parallel units (layout/merge_units.py) into build/extracted/BLOCK_units.spice, the netlists that the whole-path rows simulate |
 | `make plot` | redraws doc/BLOCK_layout.png of every drawn block from its GDS (layout/plot.py) |
-| `make check` | the pytest cases, the layouts and their extraction, then `signoff run` on every configuration in signoff/, the drawn blocks first, as CI runs it |
+| `make latchup` | measures, in each drawn block, each part of every N+ active outside the n-well against the 20 um of the kit's rule LU.b to a substrate tie (layout/latchup.py); the kit's deck, which signoff runs, passes a shape once any part of it is within reach |
+| `make check` | the pytest cases, the layouts and their extraction, the latch-up reach of `make latchup`, then `signoff run` on every configuration in signoff/, the drawn blocks first, as CI runs it |
 | `make trimcodes` | records the UP current at all 16 trim codes (doc/records/trim_codes.txt) |
 | `make rangecodes` | records IUP and IDN at RANGE 1, 4 and 7 at typ, slow and fast (doc/records/range_codes.txt) |
 | `make rangespan` | records the usable VCTRL range at RANGE 1 to 7 at the slow corner (doc/records/range_span_slow.txt) |
