@@ -44,9 +44,12 @@ Rsmu SMU VCTRL 10
 * always converge at the slow corner; dn is read from 65 us after the change, four gate-line
 * time constants at the slow corner
 save i(vsmu) v(hi)
-* the test-mode pins flip the level shifters at 25 us, which a 2 us step let stall at typ once the bias and
-* the OTA were drawn
+* the test-mode pins flip the mode latches and level shifters at 25 us, where second-order Gear stalls
+* ("timestep too small") at some edge times and corners and not at others; the readings are DC levels, so
+* this transient alone runs first-order, and the charge runs below keep second order
+option maxord=1
 tran 1u 100u 0 200n
+option maxord=2
 meas tran iup avg i(vsmu) from=15u to=20u
 meas tran idn avg i(vsmu) from=90u to=100u
 let i_up = abs(iup)

@@ -13,6 +13,7 @@ The benches now keep the steps short where latches flip, and step past a stall w
 * The start-up bench uses a maximum step of 5 ns (0 of the fifteen ramps failed, against 15 of 15 with 500 ns).
 * The lock and supply benches use a maximum step of 200 ps with reltol 1e-3. The supply deck, a plain deck with no rerun, stalled at 2.1 us with a 1 ns step and reltol 1e-4.
 * A trim reading, and every command-bench transient, that stalls is run again with first-order Gear integration and then with trapezoidal integration. The trim log and the bench output say when this happened. At the typical corner four of the twenty trim samples needed it in one reading each.
+* The linearity bench reads the UP and DN currents in one transient across a change of test mode, which runs with first-order Gear integration; its charge runs keep second order. With second order that transient stalled at the change at typical on the extracted cp_ota of the present layout, and in scratch runs of the reading alone (typical, slow and fast; test-mode edges of 2 and 20 ns at 24, 25, 25.3 and 26 us) 9 of 24 stalled with the present cp_ota and 8 of 24 with the layout that had no tie between the mirror rows. With first order none of 72 stalled on the present cp_ota (edges of 2 ns to 1 us) nor of 48 on the earlier layout, and with 2 ns edges the currents agree within 0.001 % with the second-order readings that finished.
 
 The gate-line MOS capacitors were also split from one 100 um square into 300 squares of 10 um, which keeps them within the geometry the model is fitted for. That change alone did not remove the stalls.
 
