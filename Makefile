@@ -58,11 +58,13 @@ CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CO
 
 # the latch-up reach of each part of the drawn blocks' N+ active (layout/latchup.py), which the kit's deck
 # judges by whole shape
+LATCHUP := $(PYTHON) layout/latchup.py $(BLOCKS:%=build/gds/%.gds)
+
 latchup: layout
-	$(PYTHON) layout/latchup.py $(BLOCKS:%=build/gds/%.gds)
+	$(LATCHUP)
 
 check: test extract
-	status=0; $(PYTHON) layout/latchup.py $(BLOCKS:%=build/gds/%.gds) || status=1; \
+	status=0; $(LATCHUP) || status=1; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 rangecodes:

@@ -341,3 +341,8 @@ Whole-path operating points of the wider model comparison
 ---------------------------------------------------------
 
 The model's comparison with the whole path first read its 36 operating points in one ngspice session, each pin change made by altering the pin sources. At the slow corner the first point after a change of range code failed its operating point, and ngspice's transient fallback left the gate lines off their level, so UP-only at RANGE 1 and 1.025 V read -16.8 uA. A second operating point after each change, and then an order in which one pin group changes at a time, did not help, and the session stalled. The pins now change by alterparam and reset, so that the first point of each setting starts from scratch as the range bench's do. Every point near VCTRL = 1.0 V still failed after a range change at slow, as the sweep bench's did near 0.89 V, so RANGE 1 and 7 are compared at 1.525, 1.775 and 1.975 V, and RANGE 4 over the whole range (0.73 % at worst at slow).
+
+Latch-up reach in the OTA mirror
+--------------------------------
+
+The two NMOS mirror rows of cp_ota, each about 45 um wide, had substrate ties only below and above the pair (30 um apart) and in the side columns, 37 um from their middle, so a part of each row 34 um wide lay more than the 20 um of the kit's rule LU.b from any tie. The kit's KLayout deck, which signoff runs, passes an N+ active shape once any part of it is within reach, so signoff passed the layout. A tie strip now runs between the two mirror rows, and layout/latchup.py, run by ``make check``, measures each part of the N+ active of every drawn block against the 20 um.

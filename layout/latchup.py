@@ -6,12 +6,18 @@ so a long row with its middle out of reach passes there. This check measures eac
 
     python3 layout/latchup.py build/gds/cp_ota.gds ...
 """
+import os
 import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import LAYERS  # noqa: E402
+
 REACH_UM = 20.0
-ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 21), (31, 0), (46, 21)
+ACTIV, NWELL = LAYERS["activ"], LAYERS["nwell"]
+# the implant and block layers, which draw.LAYERS does not name
+PSD, NSD_BLOCK, PWELL_BLOCK = (14, 0), (7, 21), (46, 21)
 
 
 class LatchupError(Exception):

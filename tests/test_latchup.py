@@ -33,7 +33,7 @@ def test_a_row_within_reach_of_a_tie_passes():
 
 
 def test_the_part_of_a_row_beyond_reach_is_found_though_its_end_is_near():
-    # one shape 40 um tall with a tie only below it: its top 19 um are beyond 20 um
+    # one shape 40 um tall with a tie only below it: its top 21 um lie beyond 20 um of the tie
     layout, cell = drawn(n_row(2.0, 42.0), *p_tie(0.0, 1.0))
     parts, _ = latchup.far_parts(layout, cell)
     assert len(parts) == 1

@@ -94,7 +94,7 @@ Over 20 fixed-seed mismatch samples, each trimmed first, the net charge per cycl
 
 ## Layout
 
-Four blocks are drawn, each by a short klayout.db script of its own in layout/ from the kit's PCells with explicit wires, and each has a configuration of kind analog that gives its DRC, LVS and extraction verdicts and a row on the block alone. The whole-path rows simulate their extraction (capacitance only) with the parallel units merged back into one device each, and dummies shorted on one net left out, as LVS leaves them. cp_pfd, cp_gatefilter and cp_lf are still schematics.
+Four blocks are drawn, each by a short klayout.db script of its own in layout/ from the kit's PCells with explicit wires, and each has a configuration of kind analog that gives its DRC, LVS and extraction verdicts and a row on the block alone. The whole-path rows simulate their extraction (capacitance only) with the parallel units merged back into one device each, and dummies shorted on one net left out, as LVS leaves them. cp_pfd, cp_gatefilter and cp_lf are still schematics. The areas are those of the clean-clone run of 12af8f6.
 
 | Block | Drawn as | Area | Row on the block alone |
 |---|---|---|---|

@@ -200,7 +200,7 @@ From the clean-clone run of c03fefb:
 
 ## Area
 
-The drawn cp_core covers 9403 um2 (88.1 by 106.7 um), cp_bias 12958 um2 (160 by 81 um) and cp_ota 14828 um2 (91.0 by 162.9 um), each clean in the kit's KLayout DRC and matched to its schematic in LVS, with each part of every N+ active within the 20 um of the kit's rule LU.b of a substrate tie (layout/latchup.py). The routed cp_ctrl block is 14963 um2 (clean-clone run of c03fefb). cp_pfd, cp_gatefilter and cp_lf are schematics. Their largest devices are the loop filter's MIM capacitors, 750 pF at 1.5 fF/um2, or about 0.50 mm2, which set the size of the macro.
+In the clean-clone run of 12af8f6 the drawn cp_core covers 9403 um2 (88.1 by 106.7 um), cp_bias 12958 um2 (160 by 81 um) and cp_ota 14828 um2 (91.0 by 162.9 um), each clean in the kit's KLayout DRC and matched to its schematic in LVS, with each part of every N+ active within the 20 um of the kit's rule LU.b of a substrate tie (layout/latchup.py). The routed cp_ctrl block is 14963 um2 (clean-clone run of c03fefb). cp_pfd, cp_gatefilter and cp_lf are schematics. Their largest devices are the loop filter's MIM capacitors, 750 pF at 1.5 fF/um2, or about 0.50 mm2, which set the size of the macro.
 
 ![cp_core layout](cp_core_layout.png)
 
