@@ -59,7 +59,7 @@ From the clean-clone run of c03fefb:
 
 <!-- end of results table -->
 
-The table comes from the clean-clone `.ci/run` of c03fefb, with ../shared read-only beside the clone and an empty HOME, on 8 cores with no other work running. It ended in SIGNOFF PASS for signoff/cp_bias.toml and cp_core.toml and SIGNOFF OPEN for cp_ota.toml, whose row stands in signoff/pending. In signoff/cplf.toml all 24 rows passed and two of the three planted faults were caught, but dn_feed_leg_size gave no value, because it patched only the schematic of cp_bias, which is now drawn. That fault now patches the layout and the schematic alike and rebuilds the extraction. On a patched copy the range bench at typ gave 49.8 % against the 3 % limit, so the fault is caught. The run took 27.9 minutes of wall time and 173 CPU-minutes (10325 s user and 74 s system, from /usr/bin/time). The whole sign-off was run again on a clean clone of 11a28bc, whose circuits, benches and faults are those of the fault change above (the commits after it change documents alone), in the same way on 8 cores: SIGNOFF PASS for cp_bias, cp_core and cplf (24 of 24 rows, 3 of 3 planted faults caught) and SIGNOFF OPEN for cp_ota, in 34.9 minutes of wall time and 219 CPU-minutes (13062 s user and 82 s system, from /usr/bin/time). A second clean-clone run, of 410de8f, which changes text alone, gave the same verdicts in 39.2 minutes and 243 CPU-minutes (14506 s user and 90 s system); why the same work took 11 % more CPU time was not looked into. The tables above were not made again from those runs. All three runs are over the 150 CPU-minutes planned (signoff/pending, ci-cpu); spread over 2 cores, 243 CPU-minutes is about 122 minutes, past CI's two hours.
+The table comes from the clean-clone `.ci/run` of c03fefb, with ../shared read-only beside the clone and an empty HOME, on 8 cores with no other work running. It ended in SIGNOFF PASS for signoff/cp_bias.toml and cp_core.toml and SIGNOFF OPEN for cp_ota.toml, whose row stands in signoff/pending. In signoff/cplf.toml all 24 rows passed and two of the three planted faults were caught, but dn_feed_leg_size gave no value, because it patched only the schematic of cp_bias, which is now drawn. That fault now patches the layout and the schematic alike and rebuilds the extraction. On a patched copy the range bench at typ gave 49.8 % against the 3 % limit, so the fault is caught. The run took 27.9 minutes of wall time and 173 CPU-minutes (10325 s user and 74 s system, from /usr/bin/time). The whole sign-off was run again on a clean clone of 11a28bc, whose circuits, benches and faults are those of the fault change above (the commits after it change documents alone), in the same way on 8 cores: SIGNOFF PASS for cp_bias, cp_core and cplf (24 of 24 rows, 3 of 3 planted faults caught) and SIGNOFF OPEN for cp_ota, in 34.9 minutes of wall time and 219 CPU-minutes (13062 s user and 82 s system, from /usr/bin/time). A second clean-clone run, of 410de8f, which changes text alone, gave the same verdicts in 39.2 minutes and 243 CPU-minutes (14506 s user and 90 s system); why the same work took 11 % more CPU time was not looked into. The tables above were not made again from those runs. All three runs are over the 150 CPU-minutes planned (signoff/pending, ci-cpu); spread over 2 cores, 243 CPU-minutes is about 122 minutes, past CI's two hours. After the tie between cp_ota's mirror rows and the first-order current reading of the linearity bench, clean-clone runs of 12af8f6 and of 2282af5 (the same circuits and benches, with the latch-up check's layers taken from layout/draw.py) ended in SIGNOFF PASS for cp_bias, cp_core and cplf (24 of 24 rows, 3 of 3 planted faults caught) and SIGNOFF OPEN for cp_ota, in 22.5 and 22.6 minutes of wall time and 135 and 137 CPU-minutes (8045 s and 8180 s user, 66 s system each, from /usr/bin/time), about 69 minutes on 2 cores. Why these took 40 % less CPU time than the runs above was not looked into, so the spread stands in ci-cpu.
 
 ## Sign-off
 
